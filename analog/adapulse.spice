@@ -1,9 +1,10 @@
 * adapulse channel
-* The blocks come from core.spice, shaper.spice, buffer.spice and bias.spice, which the deck loads.
+* The blocks come from core.spice, corebias.spice, shaper.spice, buffer.spice and bias.spice, which the deck loads.
 
 
 .subckt adapulse vdd vss in out iref comdir iadj0 iadj1 iadj2 iadj3 tau0 tau1 tau2 en hold fast boost
-Xcore vdd vss in csa_out cr comdir iadj0 iadj1 iadj2 iadj3 hold fast boost ib_core iu_core i0_core core
+Xcore vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b core
+Xcorebias vdd vss hold fast boost comdir iadj0 iadj1 iadj2 iadj3 ib_core iu_core csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b corebias
 Xshaper vdd vss cr sh_out tau0 tau1 tau2 ib_shp hold boost shaper
 Xbuffer vdd vss sh_out out ib_buf buffer
 Xbias vdd vss iref en ib_core ib_shp ib_buf iu_core i0_core bias

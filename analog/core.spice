@@ -2,7 +2,7 @@
 .include analog/csa.spice
 .include analog/fcs.spice
 
-.subckt core vdd vss in csa_out cr comdir iadj0 iadj1 iadj2 iadj3 hold fast boost ib_core iu_core i0_core
-XCSA vdd vss in csa_out hold fast ib_core nbias boost csa
-XFCS vdd vss in csa_out cr comdir iadj0 iadj1 iadj2 iadj3 boost iu_core i0_core nbias hold fcs
+.subckt core vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b
+XCSA vdd vss in csa_out hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f csa
+XFCS vdd vss in csa_out cr x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b fcs
 .ends core

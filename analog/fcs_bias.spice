@@ -1,0 +1,97 @@
+* adapulse FCS bias, Iadj DAC and controls
+* MOS junctions: ad = as = 0.29*w, pd = ps = 2*(w + 0.29*nf)
+
+.subckt fcs_bias vdd vss cr x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b comdir iadj0 iadj1 iadj2 iadj3 boost hold iu_core nbias
+
+* control inverters
+XICD1N cd_b comdir vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XICD1P cd_b comdir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XICD2N cd_p cd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XICD2P cd_p cd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIBS1N bst_b boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIBS1P bst_b boost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIBS2N bst_p bst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIBS2P bst_p bst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIHD1N hd_b hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIHD1P hd_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIHD2N hd_p hd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIHD2P hd_p hd_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIA01N iadj0_b iadj0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIA01P iadj0_b iadj0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIA02N iadj0_p iadj0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIA02P iadj0_p iadj0_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIA11N iadj1_b iadj1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIA11P iadj1_b iadj1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIA12N iadj1_p iadj1_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIA12P iadj1_p iadj1_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIA21N iadj2_b iadj2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIA21P iadj2_b iadj2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIA22N iadj2_p iadj2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIA22P iadj2_p iadj2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIA31N iadj3_b iadj3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIA31P iadj3_b iadj3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+XIA32N iadj3_p iadj3_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XIA32P iadj3_p iadj3_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
+
+* Iadj unit
+* Take the 100 nA line into a diode of ten 10 nA units and copy it down. The gate area on iu_core stays
+* near 50 um2, so the line reaches its level within about a microsecond of en.
+* Every mirror device on iu_core and ia is built from fingers of the same width, because narrow
+* devices carry more current per micron.
+XMU iu_core iu_core vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 $ 100 nA diode, ten units of w=1 l=1
+
+* Iadj DAC, 10 nA per LSB
+XSD0 ia iadj0_p d0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit switch
+XD0 d0 iu_core vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA, 1 unit
+XSD1 ia iadj1_p d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit switch
+XD1 d1 iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA, 2 units
+XSD2 ia iadj2_p d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit switch
+XD2 d2 iu_core vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ 40 nA, 4 units
+XSD3 ia iadj3_p d3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit switch
+XD3 d3 iu_core vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ 80 nA, 8 units
+XMPA ia ia vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DAC sum diode, up to 150 nA, small for a fast ia line
+
+* Iadj into the pull half, times ten during boost
+XMPA2 na ia vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the DAC sum
+XMNA na na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the pull-side sink
+XMNA1 y na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Iadj sunk from y
+XSNA9 y bst_p qn9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
+XMNA9 qn9 na vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ nine more Iadj while boosted, matches Rs/10
+
+* Iadj into the push half, times ten during boost
+XMPA1 yp ia vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Iadj sourced into yp
+XSPA9 yp bst_b qa9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
+XMPA9 qa9 ia vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ nine more Iadj while boosted, matches Rs/10
+
+* follower bias, 20 nA and 200 nA boosted
+XMFB1 x iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA puts the x pole ten times above the loop crossover
+XSFB9 x bst_p qf9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
+XMFB9 qf9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ 180 nA more for the boosted loop
+XMPFB1 xp iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA for the push follower
+XSPFB9 xp bst_p qp9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
+XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ 180 nA more for the boosted loop
+
+* cascode gate for M2, V* plus one cascode VGS
+* Feed the MC2 replica with a copy of the M1 current, so that its VGS follows MC2 over the leakage range.
+XMVR vrs vrs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input device replica at 0.5 uA/um gives V*
+XMVS vrs nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1 uA, a tenth of the CSA bias diode
+XMVKA vk x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
+XMVKB vk x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
+XMVKD vk vk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the M1 current copy
+XMVP vnc vk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 times the M1 current
+XMVN vnc vnc vrs vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MC2 replica at the same current density
+
+* cascode gate for M1P, one NMOS VGS below cr
+* Bias the follower with a copy of the M1P current, so that its VGS follows the MC1P VSG.
+XMPKA vkp xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XMPKB vkp xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XMPKD vkp vkp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the M1P current copy
+XMPCS vpc vkp vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 10 times the M1P current
+XMPCF vdd cr vpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ follower, sized so that p1 sits at cr
+
+* push-mode floor sink I0
+* Copy the 100 nA line down by width and length. Their error only moves the baseline by a few pA.
+XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 100 nA diode, deep in weak inversion like its copies
+XCLI0 i0_core cd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+
+.ends fcs_bias
