@@ -1,14 +1,14 @@
 inl: linearity of the whole channel over 1000 to 20000 e at both leakage signs
 .include benches/harness.spice
 .include benches/awake.spice
-.param ileak=1n comdir=0
+.param tau=3 iadj=8 ileak=1n comdir=0 charge=0
 .param q1={1000*1.602176634e-19/100f} q2={2000*1.602176634e-19/100f} q3={5000*1.602176634e-19/100f}
 .param q4={10000*1.602176634e-19/100f} q5={15000*1.602176634e-19/100f} q6={20000*1.602176634e-19/100f}
 
 * Awake channel with static controls
 Vdd vdd 0 {vdd}
 Xlogic 0 0 0 en hold fast boost ready wakeup_logic
-Xbench vdd en hold fast boost in out harness ileak={ileak} comdir={comdir} iadj=8 tau=3
+Xbench vdd en hold fast boost in out harness ileak={ileak} comdir={comdir} iadj={iadj} tau={tau} step={charge*1.602176634e-19/100f} tstart=2u
 
 * Electron staircase, one falling step every 10 us from 2 us
 * The source is connected upside down, so its rising staircase drives `stairs` down.
@@ -22,14 +22,20 @@ Cstairs stairs_r in 100f
 save out
 echo "pulse starts (s): 2e-6 12e-6 22e-6 32e-6 42e-6 52e-6"
 echo "pulse charges (e): 1000 2000 5000 10000 15000 20000"
+.include benches/trim.inc
+
+* Move the trim's injector out of the way, because the staircase brings the charge here
+alterparam charge=0
 
 * Take +1 nA on the pull half
+reset
 tran 10n 62u
 wrdata inl_pos.dat v(out)
 
 * Take -1 nA on the push half
 alterparam ileak=-1n
 alterparam comdir=1
+alterparam iadj=$iadj_neg
 reset
 tran 10n 62u
 wrdata inl_neg.dat v(out)

@@ -1,21 +1,23 @@
 noise: ENC at 20 pF and its slope against detector capacitance
 .include benches/harness.spice
 .include benches/awake.spice
-.param ileak=1n comdir=0 cdet=20p charge=10000
-.csparam charge={charge}
+.param tau=3 iadj=8 ileak=1n comdir=0 cdet=20p charge=10000
 .option itl1=1000
 
 * Awake channel with static controls
 * The supply carries the AC stimulus only because .noise needs an input source.
 Vdd vdd 0 dc {vdd} ac 1
 Xlogic 0 0 0 en hold fast boost ready wakeup_logic
-Xbench vdd en hold fast boost in out harness ileak={ileak} comdir={comdir} iadj=8 tau=3 cdet={cdet} step={charge*1.602176634e-19/100f} tstart=2u
+Xbench vdd en hold fast boost in out harness ileak={ileak} comdir={comdir} iadj={iadj} tau={tau} cdet={cdet} step={charge*1.602176634e-19/100f} tstart=2u
 
 .control
-echo "charge_e = $&charge"
+echo "charge_e = 10000"
 echo "inject_s = 2e-6"
+.include benches/trim.inc
+alterparam charge=10000
 
 * Take +1 nA on the pull half at 20 pF, with each device's share
+reset
 tran 5n 12u
 wrdata pulse_pos.dat v(out)
 noise v(out) vdd dec 20 100 100meg 1
@@ -26,6 +28,7 @@ wrdata noise_pos.dat onoise_spectrum
 * Take -1 nA on the push half
 alterparam ileak=-1n
 alterparam comdir=1
+alterparam iadj=$iadj_neg
 reset
 tran 5n 12u
 wrdata pulse_neg.dat v(out)
@@ -36,6 +39,7 @@ wrdata noise_neg.dat onoise_spectrum
 * Take 5 and 30 pF at +1 nA for the slope
 alterparam ileak=1n
 alterparam comdir=0
+alterparam iadj=$iadj_pos
 alterparam cdet=5p
 reset
 tran 5n 12u

@@ -35,6 +35,20 @@ def deck_values(folder, log_name="run.log"):
     return values
 
 
+def trim_codes(folder, log_name="run.log"):
+    """Print the trimmed codes that the deck ran at; a failed trim search fails the bench."""
+    log = folder / log_name
+    if not log.is_file():
+        raise MeasureError(f"{log}: no deck log")
+    text = log.read_text(errors="replace")
+    failed = re.findall(r"^trim error: .*$", text, re.MULTILINE)
+    if failed:
+        raise MeasureError(f"{log_name}: {failed[0]}")
+    values = deck_values(folder, log_name)
+    for name in ("tau_code", "iadj_code_pos", "iadj_code_neg"):
+        report(name, need(values, name))
+
+
 def need(values, name):
     if name not in values:
         raise MeasureError(f"the deck printed no {name}")
@@ -86,9 +100,10 @@ def device_shares(path):
 
 # ENC at both leakage signs and its slope against detector capacitance
 def noise_bench(folder):
-    values = deck_values(folder, "noise.log")
+    values = deck_values(folder)
     start = need(values, "inject_s")
     charge = need(values, "charge_e")
+    trim_codes(folder)
     figures = {case: noise_case(folder, case, start, charge) for case in ("pos", "neg", "c5", "c30")}
     for case, (electrons, gain, rms) in figures.items():
         print(f"case {case}: ENC {electrons:.1f} e, gain {gain * 1e-12:.2f} mV/fC, noise {rms * 1e3:.3f} mV rms")
@@ -113,16 +128,17 @@ def staircase_amplitudes(path, starts):
 
 # Integral nonlinearity at both leakage signs
 def inl_bench(folder):
-    log = folder / "inl.log"
+    log = folder / "run.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     starts = re.search(r"^pulse starts \(s\): (.+)$", text, re.MULTILINE)
     charges = re.search(r"^pulse charges \(e\): (.+)$", text, re.MULTILINE)
     if not (starts and charges):
-        raise MeasureError("inl.log: the deck printed no pulse starts or charges")
+        raise MeasureError("run.log: the deck printed no pulse starts or charges")
     starts = [float(value) for value in starts.group(1).split()]
     charges = [float(value) for value in charges.group(1).split()]
     if len(starts) != len(charges):
-        raise MeasureError("inl.log: pulse starts and charges differ in number")
+        raise MeasureError("run.log: pulse starts and charges differ in number")
+    trim_codes(folder)
     figures = []
     for case in ("pos", "neg"):
         heights = staircase_amplitudes(folder / f"inl_{case}.dat", starts)
@@ -188,9 +204,9 @@ def power_bench(folder):
 
 # Peaking time after the tau trim
 def pulse_bench(folder):
-    values = deck_values(folder, "pulse.log")
+    values = deck_values(folder)
     start = need(values, "inject_s")
-    report("tau_code", need(values, "tau_code"))
+    trim_codes(folder)
     figures = []
     for case in ("pos", "neg"):
         time, traces = read_wrdata(folder / f"pulse_{case}.dat", ["out"])
@@ -203,24 +219,25 @@ def pulse_bench(folder):
 
 # Undershoot after the Iadj trim, on one mismatch draw throughout
 def undershoot_bench(folder):
-    log = folder / "undershoot.log"
+    log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: no deck log")
     text = log.read_text(errors="replace")
-    start = need(deck_values(folder, "undershoot.log"), "inject_s")
+    start = need(deck_values(folder), "inject_s")
+    trim_codes(folder)
 
     draws = set(re.findall(r"^mismatch draw: (.+)$", text, re.MULTILINE))
     if not draws:
-        raise MeasureError("undershoot.log: no mismatch draws recorded")
+        raise MeasureError("run.log: no mismatch draws recorded")
     if len(draws) != 1:
-        raise MeasureError(f"undershoot.log: the mismatch draw changed between trim steps: {sorted(draws)}")
+        raise MeasureError(f"run.log: the mismatch draw changed between trim steps: {sorted(draws)}")
     print(f"one mismatch draw in every step: {draws.pop()}")
 
     trimmed = dict(re.findall(rf"^trimmed: sign (-?1) code \d+ tau_f ({NUMBER}) s$", text, re.MULTILINE))
     figures = []
     for sign, case in (("1", "pos"), ("-1", "neg")):
         if sign not in trimmed:
-            raise MeasureError(f"undershoot.log: no trimmed result for sign {sign}")
+            raise MeasureError(f"run.log: no trimmed result for sign {sign}")
         time, traces = read_wrdata(folder / f"undershoot_{case}.dat", ["out"])
         figure = 100.0 * pulse.undershoot(time, traces["out"], start)
         level = pulse.baseline(time, traces["out"], start)
