@@ -7,7 +7,7 @@ XMIN a in vdd vdd sky130_fd_pr__pfet_01v8 w=2400 l=0.5 nf=480 ad=696 as=696 pd=5
 
 * full-current cascode
 * Cascode the input drain at the full 1.2 mA so that its 3 pF of junction sits behind 1/gm of 15 mS.
-XMC1 b vc1f a vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=48 ad=139 as=139 pd=988 ps=988 $ 2.5 uA/um, short for a small Cgs
+XMC1 b vc1f a vdd sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68 $ 1.25 uA/um for a small vdsat, L for gm*ro near 15
 
 * input-leg sink, part switched off during fast
 XMS1 b nb1f ns1 vss sky130_fd_pr__nfet_01v8 w=195 l=1 nf=13 ad=56.6 as=56.6 pd=397.5 ps=397.5 $ 0.65 mA
@@ -17,11 +17,11 @@ XMS1F d1f nb1f ns1f vss sky130_fd_pr__nfet_01v8 w=90 l=1 nf=6 ad=26.1 as=26.1 pd
 XRS1F ns1f vss vss sky130_fd_pr__res_high_po w=5.73 l=28.1 $ 1.67 kohm, same drop as XRS1
 
 * output cascode
-XMC2 csa_out vc2f b vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=29 as=29 pd=211.6 ps=211.6 $ 250 uA, long for output resistance
+XMC2 csa_out vc2f b vdd sky130_fd_pr__pfet_01v8 w=400 l=0.25 nf=40 ad=116 as=116 pd=823.2 ps=823.2 $ 0.63 uA/um, VSG near 1 V at ss and 0 C leaves vc2 room above XMN5
 
 * output-leg sink
-XMN2C csa_out nbcf d2 vss sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=10 ad=29 as=29 pd=205.8 ps=205.8 $ 2.5 uA/um, lifts the sink output resistance for 80 dB
-XMS2 d2 nb2f ns2 vss sky130_fd_pr__nfet_01v8 w=400 l=2 nf=20 ad=116 as=116 pd=811.6 ps=811.6 $ 250 uA near weak inversion for a large gm*Rs
+XMN2C csa_out nbcf d2 vss sky130_fd_pr__nfet_01v8 w=400 l=0.5 nf=40 ad=116 as=116 pd=823.2 ps=823.2 $ 0.63 uA/um for a small vdsat, lifts the sink output resistance for 80 dB
+XMS2 d2 nb2f ns2 vss sky130_fd_pr__nfet_01v8 w=800 l=2 nf=40 ad=232 as=232 pd=1623.2 ps=1623.2 $ 250 uA in weak inversion for a large gm*Rs and a small vdsat
 XRS2 ns2 vss vss sky130_fd_pr__res_high_po w=5.73 l=19.87 $ 1.2 kohm, 0.3 V
 
 * START current

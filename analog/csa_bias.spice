@@ -43,23 +43,23 @@ XMR1 nb1 nb1 nr1 vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=
 XRR1 nr1 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, 0.5 V like XRS1
 
 * output-leg sink replica
-XMR2 nb2 nb2 nr2 vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ same density as XMS2
+XMR2 nb2 nb2 nr2 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ same density as XMS2
 XRR2 nr2 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.14 $ 30 kohm, 0.3 V like XRS2
 
 * output-leg cascode bias
 XMB4 nbc ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA to the cascode replica
-XMRC nbc nbc nrc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XMN2C at 2.5 uA/um
-XRRC nrc vss vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm puts the XMS2 drain 0.2 V above its source
+XMRC nbc nbc nrc vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ replica of XMN2C at 0.63 uA/um
+XRRC nrc vss vss sky130_fd_pr__res_high_po w=0.35 l=44.29 $ 45 kohm splits the room between XMS2 and XMN2C at ss and 0 C
 
 * PMOS cascode gate bias
 * Sink the replica currents without degeneration, because vc2 sits only about 0.3 V above vss.
-XMN3 nb3 nb3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode
-XMN4 vc1 nb3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, saturated down to 0.15 V
-XMN5 vc2 nb3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, saturated down to 0.15 V
-XRV1 vdd nv1 vss sky130_fd_pr__res_high_po w=0.35 l=27.13 $ 28 kohm, 0.28 V across the input device
-XMV1 vc1 vc1 nv1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XMC1 at 2.5 uA/um
-XRV2 vdd nv2 vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, another 0.22 V across XMC1
-XMV2 vc2 vc2 nv2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica of XMC2 at 2.5 uA/um
+XMN3 nb3 nb3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 10 uA diode
+XMN4 vc1 nb3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 10 uA, weak inversion, saturated down to 0.12 V
+XMN5 vc2 nb3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 10 uA, weak inversion, saturated down to 0.12 V
+XRV1 vdd nv1 vss sky130_fd_pr__res_high_po w=0.35 l=22.11 $ 23 kohm, 0.23 V across the input device
+XMV1 vc1 vc1 nv1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of XMC1 at 1.25 uA/um
+XRV2 vdd nv2 vss sky130_fd_pr__res_high_po w=0.35 l=43.19 $ 44 kohm, another 0.21 V across XMC1
+XMV2 vc2 vc2 nv2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ replica of XMC2 at 0.63 uA/um
 
 * bias line filters
 * Low-pass every gate line of the signal path at a few kHz, because the replica and mirror noise
