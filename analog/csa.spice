@@ -10,10 +10,10 @@ XMIN a in vdd vdd sky130_fd_pr__pfet_01v8 w=2400 l=0.5 nf=480 ad=696 as=696 pd=5
 XMC1 b vc1f a vdd sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68 $ 1.25 uA/um for a small vdsat, L for gm*ro near 15
 
 * input-leg sink, part switched off during fast
-XMS1 b nb1f ns1 vss sky130_fd_pr__nfet_01v8 w=195 l=1 nf=13 ad=56.6 as=56.6 pd=397.5 ps=397.5 $ 0.65 mA
+XMS1 b nb1f ns1 vss sky130_fd_pr__nfet_01v8 w=390 l=2 nf=26 ad=113.1 as=113.1 pd=795.08 ps=795.08 $ 0.65 mA, 780 um2 of gate for low 1/f noise
 XRS1 ns1 vss vss sky130_fd_pr__res_high_po w=5.73 l=12.27 $ 770 ohm, 0.5 V keeps the sink noise low
 XSW1F b fast_b d1f vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 20 mV drop at 0.3 mA
-XMS1F d1f nb1f ns1f vss sky130_fd_pr__nfet_01v8 w=90 l=1 nf=6 ad=26.1 as=26.1 pd=183.5 ps=183.5 $ 0.3 mA moved to the output leg by fast
+XMS1F d1f nb1f ns1f vss sky130_fd_pr__nfet_01v8 w=180 l=2 nf=12 ad=52.2 as=52.2 pd=366.96 ps=366.96 $ 0.3 mA moved to the output leg by fast, same density as XMS1
 XRS1F ns1f vss vss sky130_fd_pr__res_high_po w=5.73 l=28.1 $ 1.67 kohm, same drop as XRS1
 
 * output cascode

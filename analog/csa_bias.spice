@@ -30,7 +30,7 @@ XMB0 ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11
 * bias input filter
 * Low-pass the diode line once more before it fans out, because every copy below multiplies the
 * reference and mirror noise of ib_core by the 95x and 25x sink ratios. Bypassed with the line filters.
-XRFIB ib_core ibf vss sky130_fd_pr__res_high_po w=0.35 l=12036.73 $ 12 Mohm, 1 kHz with 13.5 pF of cap and gate
+XRFIB ib_core ibf vss sky130_fd_pr__res_high_po w=0.35 l=24085 $ 24 Mohm, 0.5 kHz with 13.5 pF of cap and gate
 XCFIB vdd ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 12 pF, small so the line slews within 1 us of en
 XBNIB ib_core byp_p ibf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPIB ib_core byp_b ibf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
@@ -39,7 +39,7 @@ XMB2 nb2 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82
 XMB3 nb3 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA to the cascode bias sinks
 
 * input-leg sink replica
-XMR1 nb1 nb1 nr1 vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same density as XMS1
+XMR1 nb1 nb1 nr1 vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same density as XMS1
 XRR1 nr1 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, 0.5 V like XRS1
 
 * output-leg sink replica
@@ -66,8 +66,8 @@ XMV2 vc2 vc2 nv2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd
 * otherwise outweighs the input device after shaping. The bypass gates short the resistors through
 * START, ALIGN and BOOST: the lines slew within START and reach their level to a few microvolts before
 * the bypass opens, since any later drift of V* reaches csa_out multiplied by Cdet/Cf.
-XRFNB1 nb1 nb1f vss sky130_fd_pr__res_high_po w=0.35 l=12036.73 $ 12 Mohm, 1.8 kHz with 7.4 pF; its own noise falls with R at a fixed C
-XCFNB1 vss nb1f vss vss sky130_fd_pr__nfet_01v8 w=33 l=20 nf=3 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ 5 pF, so the replica settles the line with a 0.5 us time constant before hold opens
+XRFNB1 nb1 nb1f vss sky130_fd_pr__res_high_po w=0.35 l=24085 $ 24 Mohm, 0.4 kHz with 16 pF; its own noise falls with R at a fixed C
+XCFNB1 vss nb1f vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 nf=6 ad=19.43 as=19.43 pd=137.48 ps=137.48 $ 10 pF, with 6 pF of sink gates the replica settles the line with a 1 us time constant before hold opens
 XBNNB1 nb1 byp_p nb1f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPNB1 nb1 byp_b nb1f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
 XRFVC1 vc1 vc1f vss sky130_fd_pr__res_high_po w=0.35 l=6018.366 $ 6 Mohm, 2.5 kHz with 10.6 pF; XMN3 and XMN4 noise reach in through the XMIN drain

@@ -65,22 +65,48 @@ def noise_case(folder, case, start, charge):
     return enc.enc_electrons(rms, gain), gain, rms
 
 
+def noise_sources(names):
+    """The names that are whole noise sources, not parts of another listed name."""
+    listed = set(names)
+    sources = []
+    for name in names:
+        cuts = [index for index, char in enumerate(name) if char in "._"]
+        if not any(name[:cut] in listed for cut in cuts):
+            sources.append(name)
+    return sources
+
+
+def device_of(source):
+    """The device a noise source belongs to: a resistor's body and head count as one resistor."""
+    source = re.sub(r"^m\.(.+)\.m?sky130_fd_pr__\w+$", r"\1", source)
+    source = re.sub(r"^r\.(.+)\.r(?:body|head)$", r"\1", source)
+    return re.sub(r"^r\.", "", source)
+
+
 def device_shares(path):
-    """Each device's share of the integrated output noise power, from ngspice's noise summary."""
+    """Each device's share of the integrated output noise power, from ngspice's noise summary.
+
+    Every noise source that ngspice lists counts (transistors, resistor bodies and heads, the
+    bench detector's shot resistor), so the shares add up to the whole output noise power.
+    """
     if not path.is_file():
         raise MeasureError(f"{path}: no noise summary")
-    total, parts = None, {}
+    total, values = None, {}
     for line in path.read_text().splitlines():
-        match = re.fullmatch(rf"\s*onoise_total(?:\.(\S+))?\s*=\s*({NUMBER})\s*", line)
+        match = re.fullmatch(rf"\s*onoise_total(?:[._](\S+))?\s*=\s*({NUMBER})\s*", line)
         if not match:
             continue
         name, value = match.group(1), float(match.group(2))
         if name is None:
             total = value
-        elif re.search(r"\.(m|r)sky130_fd_pr__\w+$|^r\.[\w.]+\.rbody$|^r\.[\w.]+\.rhead$|^r\.[^.]+$", name):
-            parts[name] = value ** 2
-    if total is None or not parts:
+        else:
+            values[name] = value
+    if total is None or not values:
         raise MeasureError(f"{path}: no onoise_total lines")
+    parts = {}
+    for source in noise_sources(list(values)):
+        device = device_of(source)
+        parts[device] = parts.get(device, 0.0) + values[source] ** 2
     return enc.shares(total ** 2, parts)
 
 
@@ -92,9 +118,14 @@ def noise_bench(folder):
     figures = {case: noise_case(folder, case, start, charge) for case in ("pos", "neg", "c5", "c30")}
     for case, (electrons, gain, rms) in figures.items():
         print(f"case {case}: ENC {electrons:.1f} e, gain {gain * 1e-12:.2f} mV/fC, noise {rms * 1e3:.3f} mV rms")
-    print("largest shares of the output noise power at +1 nA, 20 pF:")
-    for name, share in device_shares(folder / "shares_pos.txt")[:15]:
-        print(f"  {100 * share:6.2f} %  {name}")
+    shares = device_shares(folder / "shares_pos.txt")
+    print("shares of the output noise power at +1 nA, 20 pF, down to 0.1 %:")
+    for name, share in shares:
+        if share >= 1e-3:
+            print(f"  {100 * share:6.2f} %  {name.removeprefix('xbench.xchannel.')}")
+    rest = [share for _, share in shares if share < 1e-3]
+    print(f"  {100 * sum(rest):6.2f} %  the other {len(rest)} devices")
+    print(f"  {100 * sum(share for _, share in shares):6.2f} %  sum of every device")
     report("enc_e", settle.worst([figures["pos"][0], figures["neg"][0]]))
     report("slope_e_pf", (figures["c30"][0] - figures["c5"][0]) / 25.0)
 
