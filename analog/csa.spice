@@ -12,7 +12,7 @@ XMC1 b vc1f a vdd sky130_fd_pr__pfet_01v8 w=960 l=0.25 nf=96 ad=278.4 as=278.4 p
 * input-leg sink, part switched off during fast
 XMS1 b nb1f ns1 vss sky130_fd_pr__nfet_01v8 w=390 l=2 nf=26 ad=113.1 as=113.1 pd=795.08 ps=795.08 $ 0.65 mA, 780 um2 of gate for low 1/f noise
 XRS1 ns1 vss vss sky130_fd_pr__res_high_po w=5.73 l=12.27 $ 770 ohm, 0.5 V keeps the sink noise low
-XSW1F b fast_b d1f vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ 20 mV drop at 0.3 mA
+XSW1F b fast_b d1f vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ follows its gate, wide for a low VGS that leaves XMS1F its vdsat at 1.62 V
 XMS1F d1f nb1f ns1f vss sky130_fd_pr__nfet_01v8 w=180 l=2 nf=12 ad=52.2 as=52.2 pd=366.96 ps=366.96 $ 0.3 mA moved to the output leg by fast, same density as XMS1
 XRS1F ns1f vss vss sky130_fd_pr__res_high_po w=5.73 l=28.1 $ 1.67 kohm, same drop as XRS1
 

@@ -34,13 +34,13 @@ XRFIB ib_core ibf vss sky130_fd_pr__res_high_po w=0.35 l=24085 $ 24 Mohm, 0.5 kH
 XCFIB vdd ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 12 pF, small so the line slews within 1 us of en
 XBNIB ib_core byp_p ibf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPIB ib_core byp_b ibf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
-XMB1 nb1 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA to the input-leg sink replica
+XMB1 nb1 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 20 uA, so the replica drives the 11 pF line fast enough
 XMB2 nb2 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA to the output-leg sink replica
 XMB3 nb3 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA to the cascode bias sinks
 
 * input-leg sink replica
-XMR1 nb1 nb1 nr1 vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same density as XMS1
-XRR1 nr1 vss vss sky130_fd_pr__res_high_po w=0.35 l=49.21 $ 50 kohm, 0.5 V like XRS1
+XMR1 nb1 nb1 nr1 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ same density as XMS1
+XRR1 nr1 vss vss sky130_fd_pr__res_high_po w=0.35 l=24.12 $ 25 kohm, 0.5 V like XRS1
 
 * output-leg sink replica
 XMR2 nb2 nb2 nr2 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ same density as XMS2
@@ -66,8 +66,8 @@ XMV2 vc2 vc2 nv2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=4.64 as=4.64 pd
 * otherwise outweighs the input device after shaping. The bypass gates short the resistors through
 * START, ALIGN and BOOST: the lines slew within START and reach their level to a few microvolts before
 * the bypass opens, since any later drift of V* reaches csa_out multiplied by Cdet/Cf.
-XRFNB1 nb1 nb1f vss sky130_fd_pr__res_high_po w=0.35 l=24085 $ 24 Mohm, 0.4 kHz with 16 pF; its own noise falls with R at a fixed C
-XCFNB1 vss nb1f vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 nf=6 ad=19.43 as=19.43 pd=137.48 ps=137.48 $ 10 pF, with 6 pF of sink gates the replica settles the line with a 1 us time constant before hold opens
+XRFNB1 nb1 nb1f vss sky130_fd_pr__res_high_po w=0.35 l=24085 $ 24 Mohm, 0.6 kHz with 11 pF; its own noise falls with R at a fixed C
+XCFNB1 vss nb1f vss vss sky130_fd_pr__nfet_01v8 w=33 l=20 nf=3 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ 5 pF, with 6 pF of sink gates the replica settles the line with a 0.35 us time constant before hold opens
 XBNNB1 nb1 byp_p nb1f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPNB1 nb1 byp_b nb1f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
 XRFVC1 vc1 vc1f vss sky130_fd_pr__res_high_po w=0.35 l=6018.366 $ 6 Mohm, 2.5 kHz with 10.6 pF; XMN3 and XMN4 noise reach in through the XMIN drain

@@ -1,4 +1,4 @@
-oppoints: CSA output level at small leakage in both comdir settings
+oppoints: CSA output level and headroom in both comdir settings
 .include benches/harness.spice
 .param ileak=10p comdir=0 holding=0
 .option itl1=1000
@@ -39,5 +39,58 @@ reset
 op
 let level = v(xbench.xchannel.csa_out)
 echo "leakage -1n comdir 1, hold open: csa_out $&level V"
+
+* Print the headroom of every stacked CSA device at 1 nA of each sign, comdir set to match
+foreach sign 1 -1
+  if $sign = 1
+    alterparam ileak=1n
+    alterparam comdir=0
+    set case = "+1n comdir 0"
+  else
+    alterparam ileak=-1n
+    alterparam comdir=1
+    set case = "-1n comdir 1"
+  end
+  reset
+  op
+  let level = v(xbench.xchannel.csa_out)
+  echo "leakage $case: csa_out $&level V"
+  let margin = abs(@m.xbench.xchannel.xcore.xcsa.xmin.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbench.xchannel.xcore.xcsa.xmin.msky130_fd_pr__pfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcore.xcsa.xmin.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcore.xcsa.xmin.msky130_fd_pr__pfet_01v8[vth])
+  echo "leakage $case: XMIN VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcore.xcsa.xmc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbench.xchannel.xcore.xcsa.xmc1.msky130_fd_pr__pfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcore.xcsa.xmc1.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcore.xcsa.xmc1.msky130_fd_pr__pfet_01v8[vth])
+  echo "leakage $case: XMC1 VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcore.xcsa.xms1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbench.xchannel.xcore.xcsa.xms1.msky130_fd_pr__nfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcore.xcsa.xms1.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcore.xcsa.xms1.msky130_fd_pr__nfet_01v8[vth])
+  echo "leakage $case: XMS1 VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcore.xcsa.xms1f.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbench.xchannel.xcore.xcsa.xms1f.msky130_fd_pr__nfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcore.xcsa.xms1f.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcore.xcsa.xms1f.msky130_fd_pr__nfet_01v8[vth])
+  echo "leakage $case: XMS1F VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcore.xcsa.xmc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbench.xchannel.xcore.xcsa.xmc2.msky130_fd_pr__pfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcore.xcsa.xmc2.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcore.xcsa.xmc2.msky130_fd_pr__pfet_01v8[vth])
+  echo "leakage $case: XMC2 VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcore.xcsa.xmn2c.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbench.xchannel.xcore.xcsa.xmn2c.msky130_fd_pr__nfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcore.xcsa.xmn2c.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcore.xcsa.xmn2c.msky130_fd_pr__nfet_01v8[vth])
+  echo "leakage $case: XMN2C VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcore.xcsa.xms2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbench.xchannel.xcore.xcsa.xms2.msky130_fd_pr__nfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcore.xcsa.xms2.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcore.xcsa.xms2.msky130_fd_pr__nfet_01v8[vth])
+  echo "leakage $case: XMS2 VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcorebias.xcsab.xmv1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmv1.msky130_fd_pr__pfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcorebias.xcsab.xmv1.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmv1.msky130_fd_pr__pfet_01v8[vth])
+  echo "leakage $case: XMV1 VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcorebias.xcsab.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcorebias.xcsab.xmn4.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmn4.msky130_fd_pr__nfet_01v8[vth])
+  echo "leakage $case: XMN4 VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcorebias.xcsab.xmv2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmv2.msky130_fd_pr__pfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcorebias.xcsab.xmv2.msky130_fd_pr__pfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmv2.msky130_fd_pr__pfet_01v8[vth])
+  echo "leakage $case: XMV2 VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcorebias.xcsab.xmn5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmn5.msky130_fd_pr__nfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcorebias.xcsab.xmn5.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmn5.msky130_fd_pr__nfet_01v8[vth])
+  echo "leakage $case: XMN5 VDS-vdsat $&margin V, VGS-Vth $&over V"
+  let margin = abs(@m.xbench.xchannel.xcorebias.xcsab.xmrc.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmrc.msky130_fd_pr__nfet_01v8[vdsat])
+  let over = abs(@m.xbench.xchannel.xcorebias.xcsab.xmrc.msky130_fd_pr__nfet_01v8[vgs]) - abs(@m.xbench.xchannel.xcorebias.xcsab.xmrc.msky130_fd_pr__nfet_01v8[vth])
+  echo "leakage $case: XMRC VDS-vdsat $&margin V, VGS-Vth $&over V"
+end
 .endc
 .end
