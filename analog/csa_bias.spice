@@ -30,7 +30,7 @@ XMB0 ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11
 * bias input filter
 * Low-pass the diode line once more before it fans out, because every copy below multiplies the
 * reference and mirror noise of ib_core by the 95x and 25x sink ratios. Bypassed with the line filters.
-XRFIB ib_core ibf vss sky130_fd_pr__res_high_po w=0.35 l=24085 $ 24 Mohm, 0.5 kHz with 13.5 pF of cap and gate
+XRFIB ib_core ibf vss sky130_fd_pr__res_high_po w=0.35 l=24085 $ 24 Mohm, 0.5 kHz with 14 pF of cap and gate
 XCFIB vdd ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 12 pF, small so the line slews within 1 us of en
 XBNIB ib_core byp_p ibf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPIB ib_core byp_b ibf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
@@ -74,7 +74,7 @@ XRFVC1 vc1 vc1f vss sky130_fd_pr__res_high_po w=0.35 l=6018.366 $ 6 Mohm, 2.5 kH
 XCFVC1 vdd vc1f vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=20 nf=6 ad=19.43 as=19.43 pd=137.48 ps=137.48 $ 10 pF, charged in 1.1 us at 10 uA
 XBNVC1 vc1 byp_p vc1f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPVC1 vc1 byp_b vc1f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
-XRFNB2 nb2 nb2f vss sky130_fd_pr__res_high_po w=0.35 l=6018.366 $ 6 Mohm, 1.8 kHz with the 15 pF of sink gates
+XRFNB2 nb2 nb2f vss sky130_fd_pr__res_high_po w=0.35 l=6018.366 $ 6 Mohm, 1.3 kHz with the 20 pF of sink gates
 XBNNB2 nb2 byp_p nb2f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPNB2 nb2 byp_b nb2f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
 XRFNBC nbc nbcf vss sky130_fd_pr__res_high_po w=0.35 l=1002.578 $ 1 Mohm, 15 kHz; the cascode gate needs less
