@@ -35,7 +35,7 @@ XCFIB vdd ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=4 ad=23.2 as=23.2 pd=
 XBNIB ib_core byp_p ibf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPIB ib_core byp_b ibf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
 XMB1 nb1 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 20 uA, so the replica drives the 11 pF line fast enough
-XMB2 nb2 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA to the output-leg sink replica
+XMB2 nb2 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 20 uA, so the replica drives the 20 pF line fast enough
 XMB3 nb3 ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA to the cascode bias sinks
 
 * input-leg sink replica
@@ -43,8 +43,8 @@ XMR1 nb1 nb1 nr1 vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=2 ad=3.48 as=3.48 pd=25
 XRR1 nr1 vss vss sky130_fd_pr__res_high_po w=0.35 l=24.12 $ 25 kohm, 0.5 V like XRS1
 
 * output-leg sink replica
-XMR2 nb2 nb2 nr2 vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ same density as XMS2
-XRR2 nr2 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.14 $ 30 kohm, 0.3 V like XRS2
+XMR2 nb2 nb2 nr2 vss sky130_fd_pr__nfet_01v8 w=64 l=2 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ same density as XMS2
+XRR2 nr2 vss vss sky130_fd_pr__res_high_po w=0.35 l=14.08 $ 15 kohm, 0.3 V like XRS2
 
 * output-leg cascode bias
 XMB4 nbc ibf vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ 10 uA to the cascode replica
@@ -75,8 +75,8 @@ XCFVC1 vdd vc1f vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=20 nf=6 ad=19.43 as=19.43
 XBNVC1 vc1 byp_p vc1f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
 XBPVC1 vc1 byp_b vc1f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
 XRFNB2 nb2 nb2f vss sky130_fd_pr__res_high_po w=0.35 l=6018.366 $ 6 Mohm, 1.3 kHz with the 20 pF of sink gates
-XBNNB2 nb2 byp_p nb2f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
-XBPNB2 nb2 byp_b nb2f vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, conducts near vdd
+XBNNB2 nb2 byp_p nb2f vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass, wide for the 20 pF line at 1.62 V
+XBPNB2 nb2 byp_b nb2f vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass, conducts near vdd
 XRFNBC nbc nbcf vss sky130_fd_pr__res_high_po w=0.35 l=1002.578 $ 1 Mohm, 15 kHz; the cascode gate needs less
 XCFNBC vss nbcf vss vss sky130_fd_pr__nfet_01v8 w=67 l=20 nf=6 ad=19.43 as=19.43 pd=137.48 ps=137.48 $ 10 pF
 XBNNBC nbc byp_p nbcf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass
