@@ -13,7 +13,10 @@ XEN rt cd_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * Tie y to x through a capacitor about the size of the x load, because the follower pole sits near the
 * unity crossing of the local loop y -> x -> M3 -> y; the feed-forward path caps the follower lag near 20 deg.
 XCFF y x sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 0.4 pF, near the 0.4 pF of gate on x
-XM1 in x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 um2 for about 4% pair mismatch
+XM1 d1 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 um2 for about 4% pair mismatch
+* Cascode M1 and the M2 units from the one gate vnc at the same current density, so that both drains
+* sit at one level below V* and vref at every corner.
+XMC1 in vnc d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its source node is a pole of the loop at 0.1 nA
 * M2 units, each an instance of the M1 unit
 XM2A n2 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
 XM2B n2 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
@@ -25,7 +28,7 @@ XM2G n2 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XM2H n2 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
 XM2I n2 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
 XM2J n2 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
-XMC2 cr vnc n2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode holds the M2 drains at V*
+XMC2 cr vnc n2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 $ ten XMC1 fingers, so n2 sits at d1
 XCLX x cd_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XCLY y cd_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
@@ -40,18 +43,20 @@ XSBP rmp bst_p rbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XENP rbp cd_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens Rs in pull mode
 XCFFP yp xp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF against the 0.7 pF of gate on xp, feed-forward as on the pull half
 XM1P p1 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, same area as M1
+* Cascode M1P and the M2P units from the one gate vpc, as on the pull half, above V* and vref.
 XMC1P in vpc p1 p1 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, because its source node is a pole of the boosted push loop at 0.1 nA
+XMC2P cr vpc p2 p2 sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 $ ten XMC1P fingers, so p2 sits at p1
 * M2P units, each an instance of the M1P unit
-XM2PA cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PB cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PC cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PD cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PE cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PF cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PG cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PH cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PI cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XM2PJ cr xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PA p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PB p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PC p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PD p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PE p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PF p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PG p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PH p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PI p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
+XM2PJ p2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
 XCLXP xp cd_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XCLYP yp cd_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
@@ -64,12 +69,21 @@ XPXP xp hd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XPYP yp hd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, takes the M4P current
 
 * push-mode floor sink I0
-* 100 pA on in: a stack of 3 narrow devices, W/L about a thousandth of the diode
-* Keep the stack off w=0.42 l=20: that bin returns NaN at ss with a small VDS and stops every operating point.
-XI0IN1 in i0_core i0s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one part of the stack
-XI0IN2 i0s1 i0_core i0s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one part of the stack
-XI0IN3 i0s2 i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one part of the stack
-XI0CR cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 1 nA on cr, ten times the in copy
+* Build both sinks from one single-device unit on the shared gate, so that cr carries ten times the in
+* current from the first moment of a wake-up. A stack left its inner nodes charged after sleep.
+* Keep the unit off w=0.42 l=20: that bin returns NaN at ss with a small VDS and stops every operating point.
+XI0IN in i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, about 110 pA on in
+* I0 units on cr, each an instance of the in unit
+XI0CA cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CB cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CC cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CD cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CE cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CF cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CG cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CH cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CI cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
+XI0CJ cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
 
 * pole-zero capacitor C2, ten Cf units
 XC2A cr csa_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ Cf unit

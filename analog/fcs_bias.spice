@@ -71,27 +71,17 @@ XMPFB1 xp iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 p
 XSPFB9 xp bst_p qp9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ 180 nA more for the boosted loop
 
-* cascode gate for M2, V* plus one cascode VGS
-* Feed the MC2 replica with a copy of the M1 current, so that its VGS follows MC2 over the leakage range.
-XMVR vrs vrs vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input device replica at 0.5 uA/um gives V*
-XMVS vrs nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1 uA, a tenth of the CSA bias diode
-XMVKA vk x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
-XMVKB vk x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1 unit
-XMVKD vk vk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the M1 current copy
-XMVP vnc vk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 times the M1 current
-XMVN vnc vnc vrs vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MC2 replica at the same current density
-
-* cascode gate for M1P, one NMOS VGS below cr
-* Bias the follower with a copy of the M1P current, so that its VGS follows the MC1P VSG.
-XMPKA vkp xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XMPKB vkp xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M1P unit
-XMPKD vkp vkp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the M1P current copy
-XMPCS vpc vkp vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 10 times the M1P current
-XMPCF vdd cr vpc vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ follower, sized so that p1 sits at cr
+* cascode gates
+* Take both gates from 1 uA diodes at a fixed density, so that the M1 and M2 drains sit about 0.3 V
+* inside each rail, below V* and vref on the pull half and above them on the push half at every corner.
+XMVS vpc nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1 uA, a tenth of the CSA bias diode
+XMVR vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ VSG 0.3 V above XMC1P at 1 nA
+XMVP vnc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ copy of the 1 uA
+XMVN vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VGS 0.27 V above XMC1 at 1 nA
 
 * push-mode floor sink I0
-* Copy the 100 nA line down by width and length. Their error only moves the baseline by a few pA.
-XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ 100 nA diode, deep in weak inversion like its copies
+* Copy the 100 nA line down by width and length. Its error moves only I0, never the ratio of in to cr.
+XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ 100 nA diode, sets 106 to 118 pA in each unit over the corners
 XCLI0 i0_core cd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 .ends fcs_bias

@@ -165,6 +165,16 @@ def wake_case(folder, bench, tag):
     if "hold_open_s" in values:
         residual = value_at(time, traces["in"], values["hold_open_s"]) - v_star
         print(f"case {name}: in minus V* at hold release {1e3 * residual:.3f} mV")
+    if "i0_in_ready_a" in values:
+        in_ready, in_end = values["i0_in_ready_a"], values["i0_in_end_a"]
+        cr_ready, cr_end = values["i0_cr_ready_a"], values["i0_cr_end_a"]
+        print(f"case {name}: I0 on in {1e12 * in_ready:.2f} pA at ready, {1e12 * in_end:.2f} pA awake "
+              f"(end of trace); on cr {1e12 * cr_ready:.1f} pA at ready, {1e12 * cr_end:.1f} pA awake; "
+              f"cr over in {cr_ready / in_ready:.3f} at ready")
+    if "drain_m1_v" in values:
+        print(f"case {name}: awake drains, M1 {values['drain_m1_v']:.4f} V against M2 "
+              f"{values['drain_m2_v']:.4f} V, M1P {values['drain_m1p_v']:.4f} V against M2P "
+              f"{values['drain_m2p_v']:.4f} V")
     return wake
 
 
