@@ -72,7 +72,7 @@ XPYP yp hd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * Build both sinks from one single-device unit on the shared gate, so that cr carries ten times the in
 * current from the first moment of a wake-up. A stack left its inner nodes charged after sleep.
 * Keep the unit off w=0.42 l=20: that bin returns NaN at ss with a small VDS and stops every operating point.
-XI0IN in i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, about 110 pA on in
+XI0IN in i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, 95 to 137 pA on in over the corners
 * I0 units on cr, each an instance of the in unit
 XI0CA cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
 XI0CB cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit

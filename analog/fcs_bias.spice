@@ -81,7 +81,7 @@ XMVN vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 
 * push-mode floor sink I0
 * Copy the 100 nA line down by width and length. Its error moves only I0, never the ratio of in to cr.
-XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ 100 nA diode, sets 106 to 118 pA in each unit over the corners
+XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ 100 nA diode, about 115 pA in each unit at tt
 XCLI0 i0_core cd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 .ends fcs_bias
