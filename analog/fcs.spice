@@ -4,7 +4,7 @@
 .subckt fcs vdd vss in csa_out cr x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b
 * pull half
 XMF vdd y x vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower drives the 1 pF of gate on x
-XM3 y x vss vss sky130_fd_pr__nfet_01v8 w=33 l=2 nf=5 ad=9.57 as=9.57 pd=68.9 ps=68.9 $ B = 100 against the M1 unit, set from the operating point
+XM3 y x vss vss sky130_fd_pr__nfet_01v8 w=31 l=2 nf=5 ad=8.99 as=8.99 pd=64.9 ps=64.9 $ B = 100 against the M1 unit at its cascoded drain, set from the operating point
 XM4 y csa_out s4 s4 sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ own well and short L lift csa_out into the CSA range
 XRSA s4 rm vss sky130_fd_pr__res_high_po w=0.35 l=149.565 $ part of Rs kept during boost, tau_f near 2.8 us
 XRSB rm rt vss sky130_fd_pr__res_high_po w=0.35 l=1855.59 $ Rs = 2 Mohm with B = 100 keeps M4 near 100 nA at 1 nA of leakage
