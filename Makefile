@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := function noise pulse inl undershoot wakeup power startup stability
 CORNER ?= tt
 
-.PHONY: all deps rtl pytest signoff pending sim test dr7 clean
+.PHONY: all deps rtl layout plot pytest signoff pending sim test dr7 clean
 
 all: rtl
 
@@ -23,6 +23,16 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/sequencer.sv
+
+# Draw the core
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$$PYTHON_EXE layout/core.py $@
+
+# Draw the picture of the core
+plot: layout
+	$$PYTHON_EXE layout/plot.py build/layout/core.gds doc/layout_core.png
 
 # Run the measurement tests
 pytest: deps

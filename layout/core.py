@@ -1,0 +1,553 @@
+# adapulse core layout
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# Device table
+# Sizes follow analog/csa.spice and analog/fcs.spice. w is the total width, rows splits the fingers
+# into equal rows. Nets are the core's own (inner nets of csa and fcs keep their names).
+MOS = [
+    # name, kind, w, l, nf, rows, drain, gate, source
+    ("XMIN", "p", 2400, 0.5, 480, 8, "a", "in", "vdd"),
+    ("XMC1", "p", 480, 0.15, 48, 2, "b", "vc1f", "a"),
+    ("XMC2", "p", 100, 0.5, 20, 1, "csa_out", "vc2f", "b"),
+    ("XHP", "p", 20, 0.15, 4, 1, "csa_out", "hold_b", "in"),
+    ("XHCP", "p", 30, 0.15, 6, 1, "hc", "hold_b", "in"),
+    ("XHDP", "p", 25, 0.15, 5, 1, "in", "hold_e", "in"),
+    ("XM3P", "p", 80, 2, 8, 1, "yp", "xp", "vdd"),
+    ("XSB", "p", 2, 0.15, 1, 1, "rm", "bst_b", "rt"),
+    ("XEN", "p", 2, 0.15, 1, 1, "rt", "cd_p", "vdd"),
+    ("XCLXP", "p", 1, 0.15, 1, 1, "xp", "cd_p", "vdd"),
+    ("XCLYP", "p", 1, 0.15, 1, 1, "yp", "cd_p", "vdd"),
+    ("XPXP", "p", 1, 0.15, 1, 1, "xp", "hd_b", "vdd"),
+    ("XPYP", "p", 1, 0.15, 1, 1, "yp", "hd_b", "vdd"),
+    ("XM4", "p", 20, 0.25, 2, 1, "y", "csa_out", "s4"),
+    ("XMC1P", "p", 1, 0.5, 1, 1, "in", "vpc", "p1"),
+    ("XMS1", "n", 195, 1, 13, 1, "b", "nb1f", "ns1"),
+    ("XSW1F", "n", 20, 0.15, 2, 1, "b", "fast_b", "d1f"),
+    ("XMS1F", "n", 90, 1, 6, 1, "d1f", "nb1f", "ns1f"),
+    ("XMN2C", "n", 100, 0.5, 10, 1, "csa_out", "nbcf", "d2"),
+    ("XMS2", "n", 400, 2, 20, 1, "d2", "nb2f", "ns2"),
+    ("XSW2F", "n", 20, 0.15, 2, 1, "csa_out", "fast_p", "d2f"),
+    ("XMS2F", "n", 480, 2, 24, 1, "d2f", "nb2f", "ns2f"),
+    ("XHN", "n", 20, 0.15, 4, 1, "csa_out", "hold_p", "in"),
+    ("XHCN", "n", 30, 0.15, 6, 1, "hc", "hold_p", "in"),
+    ("XHCC", "n", 225, 10, 15, 3, "vss", "hc", "vss"),
+    ("XHDN", "n", 25, 0.15, 5, 1, "in", "hold_d", "in"),
+    ("XMF", "n", 4, 1, 1, 1, "vdd", "y", "x"),
+    ("XM3", "n", 33, 2, 5, 1, "y", "x", "vss"),
+    ("XMC2F", "n", 4, 1, 1, 1, "cr", "vnc", "n2"),
+    ("XCLX", "n", 1, 0.15, 1, 1, "x", "cd_p", "vss"),
+    ("XCLY", "n", 1, 0.15, 1, 1, "y", "cd_p", "vss"),
+    ("XMFP", "n", 10, 0.15, 2, 1, "vdd", "yp", "xp"),
+    ("XM4P", "n", 10, 1, 2, 1, "yp", "csa_out", "s4p"),
+    ("XSBP", "n", 2, 0.15, 1, 1, "rmp", "bst_p", "rbp"),
+    ("XENP", "n", 2, 0.15, 1, 1, "rbp", "cd_p", "vss"),
+    ("XPX", "n", 1, 0.15, 1, 1, "x", "hd_p", "vss"),
+    ("XPY", "n", 1, 0.15, 1, 1, "y", "hd_p", "vss"),
+    ("XI0IN1", "n", 0.5, 20, 1, 1, "in", "i0_core", "i0s1"),
+    ("XI0IN2", "n", 0.5, 20, 1, 1, "i0s1", "i0_core", "i0s2"),
+    ("XI0IN3", "n", 0.5, 20, 1, 1, "i0s2", "i0_core", "vss"),
+    ("XI0CR", "n", 0.42, 3.8, 1, 1, "cr", "i0_core", "vss"),
+]
+
+# Matched rows: one M1 unit in the middle of its ten M2 units
+PAIRS = [
+    # kind, w, l, units each side, gate, source, M1 drain, M2 drain
+    ("n", 1, 8, 5, "x", "vss", "in", "n2"),
+    ("p", 1, 8, 5, "xp", "vdd", "p1", "cr"),
+]
+
+RES = [
+    # name, w, l, net a, net b
+    ("XRS1", 5.73, 12.27, "ns1", "vss"),
+    ("XRS1F", 5.73, 28.1, "ns1f", "vss"),
+    ("XRS2", 5.73, 19.87, "ns2", "vss"),
+    ("XRS2F", 5.73, 16.3, "ns2f", "vss"),
+    ("XRSA", 0.35, 149.565, "s4", "rm"),
+    ("XRSB", 0.35, 1855.59, "rm", "rt"),
+    ("XRSAP", 0.35, 199.742, "s4p", "rmp"),
+    ("XRSBP", 0.35, 1805.413, "rmp", "rbp"),
+]
+RES_SEGMENT = 90.0
+
+# MIM units: Cf and C2 share one array, the feed-forward caps stand alone
+MIM_UNIT = 6.92
+MIM_FF = [("XCFF", 14.1, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
+
+# Groups of rows: substrate ring for NMOS, n-well ring for PMOS
+NMOS_ORDER = ["XI0CR", "XI0IN3", "XI0IN2", "XI0IN1", "XPY", "XPX", "XENP", "XSBP", "XM4P", "XMFP",
+              "XCLY", "XCLX", "XMC2F", "pair_n", "XM3", "XMF", "XMS2F", "XSW2F", "XMS2", "XMN2C",
+              "XMS1F", "XSW1F", "XMS1", "XHCC", "XHCN", "XHDN", "XHN"]
+PMOS_ORDER = ["XHP", "XHDP", "XHCP", "XMC2", "XMC1", "XMIN", "XM3P", "pair_p", "XSB", "XEN",
+              "XCLXP", "XCLYP", "XPXP", "XPYP"]
+OWN_WELLS = [("XM4", "s4"), ("XMC1P", "p1")]
+
+PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f "
+         "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b").split()
+
+# Track order from the devices outward: in nearest, a wide vss between in and csa_out
+TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
+    "met2_label": (69, 5), "met2_pin": (69, 16),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def grid(value):
+    return int(round(value * 200.0)) * 5
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)),
+                                           grid(max(x0, x1)), grid(max(y0, y1))))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def mcon(x, y):
+    square("mcon", x, y, 0.17)
+    rect("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    rect("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via1(x, y):
+    square("via1", x, y, 0.15)
+    square("met1", x, y, 0.32)
+    square("met2", x, y, 0.32)
+
+
+def via2(x, y):
+    square("via2", x, y, 0.2)
+    square("met2", x, y, 0.37)
+    square("met3", x, y, 0.4)
+
+
+def via3(x, y):
+    square("via3", x, y, 0.2)
+    square("met3", x, y, 0.4)
+    square("met4", x, y, 0.4)
+
+
+def steps(start, stop, pitch, size):
+    # Centres of contacts of one size spread evenly over [start, stop]
+    count = max(1, int((stop - start - size) / pitch) + 1)
+    span = (count - 1) * pitch
+    first = (start + stop) / 2 - span / 2
+    return [first + i * pitch for i in range(count)]
+
+
+# Connections to the tracks, drawn once the tracks are placed
+lines = []
+
+
+def line(net, y, x_end, layer="met1", width=0.4):
+    lines.append((net, y, x_end, layer, width))
+
+
+# Multi-finger MOS row
+SD = 0.30
+SD_END = 0.40
+BAR_GAP = 0.25
+BAR = 0.33
+
+
+def row_height(wf, levels):
+    return 0.85 + 0.6 * (levels - 1), wf + 1.23
+
+
+def mos_row(x0, y0, kind, wf, l, islands, gate):
+    """Draw islands of fingers at one width and length; each island is (strip nets, gate nets).
+    Gates on the row's gate net join a poly bar above, others (dummies) tie below to the outer
+    strip of the same net. Returns the right edge."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    strips = []
+    gates = []
+    x = x0
+    for strip_nets, gate_nets in islands:
+        left = x
+        for i, net in enumerate(strip_nets):
+            width = SD_END if i in (0, len(strip_nets) - 1) else SD
+            strips.append((x, x + width, net, i == 0, i == len(strip_nets) - 1))
+            x += width
+            if i < len(gate_nets):
+                gates.append((x, gate_nets[i], strips[-1]))
+                x += l
+        rect("diff", left, y0, x, y0 + wf)
+        rect(implant, left - 0.125, y0 - 0.125, x + 0.125, y0 + wf + 0.125)
+        x += 0.9
+    right = x - 0.9
+
+    # nets of the straps: source on top, the rest below in levels
+    top_net = islands[0][0][0]
+    bottom_nets = []
+    for _, _, net, _, _ in strips:
+        if net != top_net and net not in bottom_nets:
+            bottom_nets.append(net)
+    bar_y0 = y0 + wf + BAR_GAP
+    bar_y1 = bar_y0 + BAR
+    top_y0 = bar_y1 + 0.25
+    top_y1 = top_y0 + 0.4
+
+    # strips: contacts, li and first metal
+    ys = steps(y0 + 0.06, y0 + wf - 0.06, 0.34, 0.17) if wf >= 0.29 else [y0 + wf / 2]
+    for sx0, sx1, net, _, _ in strips:
+        cx = (sx0 + sx1) / 2
+        for cy in ys:
+            square("licon", cx, cy, 0.17)
+        rect("li", cx - 0.085, ys[0] - 0.165, cx + 0.085, ys[-1] + 0.165)
+        mcys = steps(ys[0] - 0.085, ys[-1] + 0.085, 0.36, 0.17)
+        for cy in mcys:
+            square("mcon", cx, cy, 0.17)
+        low, high = mcys[0] - 0.145, mcys[-1] + 0.145
+        if net == top_net:
+            high = top_y1
+        else:
+            level = bottom_nets.index(net)
+            if level == 0:
+                low = y0 - 0.85
+            else:
+                strap = y0 - 0.65 - 0.6 * level
+                via1(cx, mcys[0])
+                rect("met2", cx - 0.16, strap, cx + 0.16, mcys[0])
+                via1(cx, strap)
+        rect("met1", cx - 0.145, low, cx + 0.145, high)
+
+    # straps
+    rect("met1", x0, top_y0, max(s[1] for s in strips if s[2] == top_net) - 0.05, top_y1)
+    line(top_net, (top_y0 + top_y1) / 2, x0 + 0.1)
+    for level, net in enumerate(bottom_nets):
+        strap = y0 - 0.65 - 0.6 * level
+        rect("met1", x0, strap - 0.2, max(s[1] for s in strips if s[2] == net) - 0.05, strap + 0.2)
+        line(net, strap, x0 + 0.1)
+
+    # gates: poly fingers, bar above for the row gate, pads below for dummies
+    main = [g for g in gates if g[1] == gate]
+    for gx, net, left_strip in gates:
+        if net == gate:
+            rect("poly", gx, y0 - 0.13, gx + l, bar_y0)
+        else:
+            rect("poly", gx, y0 - 0.58, gx + l, y0 + wf + 0.13)
+            pad = max(l, 0.27)
+            cx = gx + l / 2
+            rect("poly", cx - pad / 2, y0 - 0.58, cx + pad / 2, y0 - 0.25)
+            square("licon", cx, y0 - 0.415, 0.17)
+            rect("npc", cx - 0.185, y0 - 0.6, cx + 0.185, y0 - 0.23)
+            owner = left_strip if left_strip[2] == net else next(
+                s for s in strips if s[0] >= gx + l - 0.001)
+            ox = (owner[0] + owner[1]) / 2
+            rect("li", min(ox, cx) - 0.085, y0 - 0.58, max(ox, cx) + 0.085, y0 - 0.25)
+            rect("li", ox - 0.085, y0 - 0.58, ox + 0.085, y0 + 0.2)
+    if main:
+        centres = []
+        for gx, _, _ in main:
+            centres += steps(gx, gx + l, 0.34, 0.27) if l >= 0.6 else [gx + l / 2]
+        bx0 = min(main[0][0], centres[0] - 0.135)
+        bx1 = max(main[-1][0] + l, centres[-1] + 0.135)
+        rect("poly", bx0, bar_y0, bx1, bar_y1)
+        for cx in centres:
+            square("licon", cx, (bar_y0 + bar_y1) / 2, 0.17)
+        rect("npc", bx0 - 0.1, bar_y0 - 0.02, bx1 + 0.1, bar_y1 + 0.02)
+        rect("li", x0 - 1.0, bar_y0, centres[-1] + 0.085, bar_y1)
+        mcon(x0 - 0.9, (bar_y0 + bar_y1) / 2)
+        line(gate, (bar_y0 + bar_y1) / 2, x0 - 0.8)
+    return right, len(bottom_nets)
+
+
+def device_rows(name):
+    """Rows of one table device: list of (kind, wf, l, islands, gate)."""
+    if name.startswith("pair_"):
+        kind, w, l, side, gate, source, d1, d2 = PAIRS[0 if name == "pair_n" else 1]
+        unit = ([source, d2], [gate])
+        islands = [([source, source], [source])] + [unit] * side
+        islands += [([source, d1], [gate])] + [unit] * side + [([source, source], [source])]
+        return [(kind, w, l, islands, gate)]
+    entry = next(m for m in MOS if m[0] == name)
+    _, kind, w, l, nf, rows, drain, gate, source = entry
+    per_row = nf // rows
+    result = []
+    for _ in range(rows):
+        nets = [source if i % 2 == 0 else drain for i in range(per_row + 1)]
+        gates = [gate] * per_row
+        if name == "XMIN":
+            nets = [nets[0]] + nets + [nets[-1]]
+            gates = [nets[0]] + gates + [nets[-1]]
+        result.append((kind, w / nf, l, [(nets, gates)], gate))
+    return result
+
+
+def tap_strip(x0, x1, y0, kind):
+    implant = "nsdm" if kind == "p" else "psdm"
+    rect("tap", x0, y0, x1, y0 + 0.5)
+    rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + 0.625)
+    rect("li", x0, y0 + 0.085, x1, y0 + 0.415)
+    rect("met1", x0, y0 + 0.085, x1, y0 + 0.415)
+    # Keep the strip's contacts clear of the ring's columns, which carry their own.
+    for cx in steps(x0 + 0.7, x1 - 0.7, 0.5, 0.17):
+        square("licon", cx, y0 + 0.25, 0.17)
+        square("mcon", cx, y0 + 0.25, 0.17)
+
+
+def tap_column(x0, y0, y1, kind):
+    implant = "nsdm" if kind == "p" else "psdm"
+    rect("tap", x0, y0, x0 + 0.5, y1)
+    rect(implant, x0 - 0.125, y0 - 0.125, x0 + 0.625, y1 + 0.125)
+    rect("li", x0 + 0.085, y0, x0 + 0.415, y1)
+    for cy in steps(y0, y1, 0.5, 0.17):
+        square("licon", x0 + 0.25, cy, 0.17)
+
+
+def group(names, kind, tie, x0, y0):
+    """Rows stacked with tap strips between them inside a tap ring. Returns the top edge."""
+    rows = [r for name in names for r in device_rows(name)]
+    print(f"group {tie}: {len(rows)} rows")
+    width = 0
+    y = y0 + 0.5 + 0.3
+    placed = []
+    for index_row, (rkind, wf, l, islands, gate) in enumerate(rows):
+        nets = {n for strip_nets, _ in islands for n in strip_nets}
+        levels = max(1, len(nets) - 1)
+        below, above = row_height(wf, levels)
+        y += below
+        right, _ = mos_row(x0, y, rkind, wf, l, islands, gate)
+        width = max(width, right - x0)
+        y += above + 0.3
+        placed.append(y)
+        if index_row < len(rows) - 1:
+            y += 0.5 + 0.3
+    ring_x0, ring_x1 = x0 - 2.0, x0 + width + 1.5
+    for ys in placed[:-1]:
+        tap_strip(ring_x0, ring_x1, ys, kind)
+    tap_strip(ring_x0, ring_x1, y0, kind)
+    tap_strip(ring_x0, ring_x1, y, kind)
+    tap_column(ring_x0, y0, y + 0.5, kind)
+    tap_column(ring_x1 - 0.5, y0, y + 0.5, kind)
+    line(tie, y0 + 0.25, ring_x0 + 0.3)
+    if kind == "p":
+        rect("nwell", ring_x0 - 0.2, y0 - 0.2, ring_x1 + 0.2, y + 0.7)
+    return y + 0.5
+
+
+# Poly resistors of res_high_po
+def resistor(x0, y0, w, l, net_a, net_b):
+    """Straight bar for short or wide bodies, else a meander of horizontal segments
+    with both heads on the left. Returns (right edge, top edge)."""
+    head = 2.08
+    count = 1 if (l <= RES_SEGMENT or w > 1) else 2 * math.ceil(l / RES_SEGMENT / 2)
+    gap = 0.5
+    pitch = w + gap
+    # Magic counts each bend as one pitch of length: take the bends off the segments.
+    segment = (l - (count - 1) * pitch) / count if count > 1 else l
+    xb0 = x0 + head
+    xb1 = xb0 + segment
+    for i in range(count):
+        yy = y0 + i * pitch
+        rect("poly", xb0, yy, xb1, yy + w)
+        rect("polyres", xb0, yy, xb1, yy + w)
+        if i < count - 1:
+            bx = xb1 if i % 2 == 0 else xb0 - w
+            rect("poly", bx, yy, bx + w, yy + pitch + w)
+            rect("polyres", bx, yy, bx + w, yy + pitch + w)
+    top_y = y0 + (count - 1) * pitch + w
+
+    def terminal(hx0, hx1, ty, net, route_up):
+        rect("poly", hx0, ty, hx1, ty + w)
+        lx0, lx1 = (hx0 + 0.08, hx1) if hx1 <= xb0 + 0.001 else (hx0, hx1 - 0.08)
+        ys = steps(ty + 0.08, ty + w - 0.08, 0.36, 0.19)
+        for cy in ys:
+            rect("licon", lx0, cy - 0.095, lx0 + 2.0, cy + 0.095)
+        rect("li", lx0 - 0.08, ty + 0.08 - 0.0, lx0 + 2.08, ty + w - 0.08)
+        mys = steps(ty + 0.08, ty + w - 0.08, 0.36, 0.17)
+        for cx in steps(lx0, lx0 + 2.0, 0.36, 0.17):
+            for cy in mys:
+                square("mcon", cx, cy, 0.17)
+        rect("met1", lx0 - 0.05, min(mys) - 0.145, lx0 + 2.05, max(mys) + 0.145)
+        cy = ty + w / 2
+        if route_up is None:
+            line(net, cy, lx0 + 1.0)
+        else:
+            rect("met1", lx0 + 0.8, cy, lx0 + 1.2, route_up)
+            line(net, route_up, lx0 + 1.2)
+
+    terminal(x0, xb0, y0, net_a, None)
+    if count == 1:
+        terminal(xb1, xb1 + head, y0, net_b, y0 + w + 1.0)
+        top_y = y0 + w + 1.2
+    else:
+        terminal(x0, xb0, y0 + (count - 1) * pitch, net_b, None)
+    x_right = max(xb1 + w, xb1 + (head if count == 1 else 0))
+    for layer, grow in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.1)):
+        rect(layer, x0 - grow, y0 - grow, x_right + grow, y0 + (count - 1) * pitch + w + grow)
+    return x_right, top_y
+
+
+# MIM units on third metal
+def mim(x, y, size, top_net=None, via_pitch=1.0):
+    rect("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
+    rect("capm", x, y, x + size, y + size)
+    rect("met4", x + 0.1, y + 0.1, x + size - 0.1, y + size - 0.1)
+    for cx in steps(x + 0.14, x + size - 0.14, via_pitch, 0.2):
+        for cy in steps(y + 0.14, y + size - 0.14, via_pitch, 0.2):
+            square("via3", cx, cy, 0.2)
+
+
+def mim_array(x0, y0):
+    """Cf in the middle of the ten C2 units, a ring of dummies on csa_out around them."""
+    pitch = MIM_UNIT + 1.6
+    cols, rows = 7, 5
+    roles = {}
+    for r in range(rows):
+        for c in range(cols):
+            roles[r, c] = "dummy"
+    for r, c in [(1, 2), (1, 3), (1, 4), (2, 1), (2, 2), (2, 4), (2, 5), (3, 2), (3, 3), (3, 4)]:
+        roles[r, c] = "c2"
+    roles[2, 3] = "cf"
+    ux = lambda c: x0 + c * pitch
+    uy = lambda r: y0 + r * pitch
+    for (r, c), role in roles.items():
+        mim(ux(c), uy(r), MIM_UNIT)
+        if role == "dummy":
+            cx = ux(c) + MIM_UNIT / 2
+            rect("met4", cx - 0.3, uy(r) - 0.8, cx + 0.3, uy(r) + 0.2)
+            via3(cx, uy(r) - 0.8)
+
+    # bottom plates on csa_out: one strip a column, joined along the bottom
+    for c in range(cols):
+        rect("met3", ux(c) - 0.14, uy(0) - 1.4, ux(c) + MIM_UNIT + 0.14, uy(rows - 1) + MIM_UNIT + 0.14)
+    rect("met3", ux(0) - 0.14, uy(0) - 1.4, ux(cols - 1) + MIM_UNIT + 0.14, uy(0) + MIM_UNIT + 0.14)
+    rect("met3", ux(0) - 6.0, uy(0) - 1.4, ux(0), uy(0) - 0.6)
+    line("csa_out", uy(0) - 1.0, ux(0) - 5.0, "met3", 0.8)
+
+    # top plates of C2 on cr
+    half = MIM_UNIT / 2
+    for r, c0, c1 in [(1, 2, 4), (2, 1, 2), (2, 4, 5), (3, 2, 3)]:
+        cy = uy(r) + half
+        rect("met4", ux(c0) + half, cy - 0.4, ux(c1) + half, cy + 0.4)
+    for c, r0, r1 in [(2, 1, 3), (4, 1, 3)]:
+        cx = ux(c) + half
+        rect("met4", cx - 0.4, uy(r0) + half, cx + 0.4, uy(r1) + half)
+    gap_x = ux(2) - 0.8
+    rect("met4", gap_x - 0.25, uy(1) + half - 0.4, ux(2) + 0.2, uy(1) + half + 0.4)
+    rect("met4", gap_x - 0.25, uy(0) - 3.0, gap_x + 0.25, uy(1) + half + 0.4)
+    rect("met4", ux(0) - 3.5, uy(0) - 3.0, gap_x + 0.25, uy(0) - 2.5)
+    via3(ux(0) - 3.2, uy(0) - 2.75)
+    line("cr", uy(0) - 2.75, ux(0) - 3.0, "met3", 0.4)
+
+    # top plate of Cf on in, out through the gap beside it
+    gap_x = ux(4) - 0.8
+    cy = uy(2) + half
+    rect("met4", ux(3) + MIM_UNIT - 0.2, cy - 0.25, gap_x + 0.25, cy + 0.25)
+    top_y = uy(rows - 1) + MIM_UNIT + 2.5
+    rect("met4", gap_x - 0.25, cy - 0.25, gap_x + 0.25, top_y + 0.25)
+    rect("met4", ux(0) - 3.5, top_y - 0.25, gap_x + 0.25, top_y + 0.25)
+    via3(ux(0) - 3.2, top_y)
+    line("in", top_y, ux(0) - 3.0, "met3", 0.4)
+    return ux(cols - 1) + MIM_UNIT, top_y + 1.0
+
+
+def mim_single(x0, y0, size, top_net, bottom_net):
+    mim(x0, y0, size)
+    rect("met3", x0 - 3.0, y0 - 0.14, x0, y0 + 1.0)
+    line(bottom_net, y0 + 0.4, x0 - 2.5, "met3", 0.8)
+    top_y = y0 + size + 1.8
+    rect("met4", x0 + 0.5, y0 + size - 1.0, x0 + 1.5, top_y + 0.25)
+    rect("met4", x0 - 3.5, top_y - 0.25, x0 + 1.5, top_y + 0.25)
+    via3(x0 - 3.2, top_y)
+    line(top_net, top_y, x0 - 3.0, "met3", 0.4)
+    return top_y + 1.0
+
+
+# Floorplan: tracks on the left, one column of blocks beside them
+nets = []
+for entry in MOS:
+    nets += [entry[6], entry[7], entry[8]]
+for pair in PAIRS:
+    nets += [pair[4], pair[5], pair[6], pair[7]]
+for entry in RES:
+    nets += [entry[3], entry[4]]
+for entry in MIM_FF:
+    nets += [entry[2], entry[3]]
+nets += PORTS
+order = ["in", "vss", "csa_out"]
+for net in nets:
+    if net not in order and net != "vdd":
+        order.append(net)
+order.append("vdd")
+
+track_x = {}
+x = 0.0
+for net in reversed(order):
+    width = TRACK_WIDE.get(net, 0.32)
+    track_x[net] = x + width / 2
+    x += width + 0.5
+X0 = x + 3.0
+print(f"{len(order)} tracks, blocks start at x = {X0:.2f} um")
+
+# MIM section
+y = 2.0
+right, y = mim_array(X0 + 6.0, y + 4.0)
+for name, size, top_net, bottom_net in MIM_FF:
+    y = mim_single(X0 + 6.0, y + 2.0, size, top_net, bottom_net)
+print(f"MIM section up to y = {y:.1f} um")
+
+# Resistor section, inside a substrate ring
+y += 3.0
+ring_y0 = y
+y += 2.0
+for name, w, l, net_a, net_b in RES:
+    _, top_y = resistor(X0 + 1.0, y, w, l, net_a, net_b)
+    y = top_y + 2.0
+res_right = max(X0 + 2.0 + 2 * 2.08 + min(l, RES_SEGMENT) + 6 for _, _, l, _, _ in RES)
+tap_strip(X0 - 2.0, res_right, ring_y0, "n")
+tap_strip(X0 - 2.0, res_right, y, "n")
+tap_column(X0 - 2.0, ring_y0, y + 0.5, "n")
+tap_column(res_right - 0.5, ring_y0, y + 0.5, "n")
+line("vss", ring_y0 + 0.25, X0 - 1.7)
+print(f"resistor section up to y = {y:.1f} um")
+
+# Transistor groups
+y = group(NMOS_ORDER, "n", "vss", X0, y + 3.0)
+y = group(PMOS_ORDER, "p", "vdd", X0, y + 3.0)
+for name, tie in OWN_WELLS:
+    y = group([name], "p", tie, X0, y + 3.0)
+height = y + 2.0
+print(f"transistor groups up to y = {y:.1f} um")
+
+# Tracks and their taps
+for net in order:
+    width = TRACK_WIDE.get(net, 0.32)
+    rect("met2", track_x[net] - width / 2, 0.0, track_x[net] + width / 2, height)
+for net, y_line, x_end, layer, width in lines:
+    tx = track_x[net]
+    rect(layer, tx - 0.2, y_line - width / 2, x_end, y_line + width / 2)
+    if layer == "met1":
+        for vy in steps(y_line - width / 2, y_line + width / 2, 0.32, 0.32):
+            via1(tx, vy)
+    else:
+        via2(tx, y_line)
+
+# Port labels on the tracks
+for net in PORTS:
+    tx = track_x[net]
+    rect("met2_pin", tx - 0.16, height - 1.0, tx + 0.16, height - 0.2)
+    top.shapes(index["met2_label"]).insert(db.Text(net, db.Trans(grid(tx), grid(height - 0.6))))
+
+bbox = top.dbbox()
+print(f"cell core: {bbox.width():.1f} x {bbox.height():.1f} um")
+output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
+os.makedirs(os.path.dirname(output), exist_ok=True)
+layout.write(output)
+print(f"wrote {output}")
