@@ -1,6 +1,7 @@
 # adapulse
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := function noise pulse inl undershoot wakeup power startup stability
 CORNER ?= tt
@@ -28,11 +29,11 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
-	$$PYTHON_EXE layout/core.py $@
+	$(LAYOUT_PYTHON) layout/core.py $@
 
 # Draw the picture of the core
 plot: layout
-	$$PYTHON_EXE layout/plot.py build/layout/core.gds doc/layout_core.png
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/layout_core.png
 
 # Run the measurement tests
 pytest: deps

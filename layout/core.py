@@ -60,6 +60,9 @@ PAIRS = [
     ("p", 1, 8, 5, "xp", "vdd", "p1", "cr"),
 ]
 
+# Wider strips between the hold switches' fingers, where in and csa_out alternate
+STRIP = {"XHN": 1.6, "XHP": 1.6}
+
 RES = [
     # name, w, l, net a, net b
     ("XRS1", 5.73, 12.27, "ns1", "vss"),
@@ -75,6 +78,7 @@ RES_SEGMENT = 90.0
 
 # MIM units: Cf and C2 share one array, the feed-forward caps stand alone
 MIM_UNIT = 6.92
+MIM_IN_GAP = 4.0
 MIM_FF = [("XCFF", 14.1, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
 
 # Groups of rows: substrate ring for NMOS, n-well ring for PMOS
@@ -169,7 +173,7 @@ def row_height(wf, levels):
     return 0.85 + 0.6 * (levels - 1), wf + 1.23
 
 
-def mos_row(x0, y0, kind, wf, l, islands, gate):
+def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
     """Draw islands of fingers at one width and length; each island is (strip nets, gate nets).
     Gates on the row's gate net join a poly bar above, others (dummies) tie below to the outer
     strip of the same net. Returns the right edge."""
@@ -180,7 +184,7 @@ def mos_row(x0, y0, kind, wf, l, islands, gate):
     for strip_nets, gate_nets in islands:
         left = x
         for i, net in enumerate(strip_nets):
-            width = SD_END if i in (0, len(strip_nets) - 1) else SD
+            width = SD_END if i in (0, len(strip_nets) - 1) else sd
             strips.append((x, x + width, net, i == 0, i == len(strip_nets) - 1))
             x += width
             if i < len(gate_nets):
@@ -274,7 +278,7 @@ def device_rows(name):
         unit = ([source, d2], [gate])
         islands = [([source, source], [source])] + [unit] * side
         islands += [([source, d1], [gate])] + [unit] * side + [([source, source], [source])]
-        return [(kind, w, l, islands, gate)]
+        return [(kind, w, l, islands, gate, SD)]
     entry = next(m for m in MOS if m[0] == name)
     _, kind, w, l, nf, rows, drain, gate, source = entry
     per_row = nf // rows
@@ -285,7 +289,7 @@ def device_rows(name):
         if name == "XMIN":
             nets = [nets[0]] + nets + [nets[-1]]
             gates = [nets[0]] + gates + [nets[-1]]
-        result.append((kind, w / nf, l, [(nets, gates)], gate))
+        result.append((kind, w / nf, l, [(nets, gates)], gate, STRIP.get(name, SD)))
     return result
 
 
@@ -317,12 +321,12 @@ def group(names, kind, tie, x0, y0):
     width = 0
     y = y0 + 0.5 + 0.3
     placed = []
-    for index_row, (rkind, wf, l, islands, gate) in enumerate(rows):
+    for index_row, (rkind, wf, l, islands, gate, sd) in enumerate(rows):
         nets = {n for strip_nets, _ in islands for n in strip_nets}
         levels = max(1, len(nets) - 1)
         below, above = row_height(wf, levels)
         y += below
-        right, _ = mos_row(x0, y, rkind, wf, l, islands, gate)
+        right, _ = mos_row(x0, y, rkind, wf, l, islands, gate, sd)
         width = max(width, right - x0)
         y += above + 0.3
         placed.append(y)
@@ -395,19 +399,27 @@ def resistor(x0, y0, w, l, net_a, net_b):
 
 
 # MIM units on third metal
-def mim(x, y, size, top_net=None, via_pitch=1.0):
+def mim(x, y, size):
+    # Contact each top plate through a small pad in its middle, the same on every unit, so that
+    # the fringe from fourth metal to the bottom plate stays small and alike on Cf and C2.
     rect("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
     rect("capm", x, y, x + size, y + size)
-    rect("met4", x + 0.1, y + 0.1, x + size - 0.1, y + size - 0.1)
-    for cx in steps(x + 0.14, x + size - 0.14, via_pitch, 0.2):
-        for cy in steps(y + 0.14, y + size - 0.14, via_pitch, 0.2):
-            square("via3", cx, cy, 0.2)
+    cx, cy = x + size / 2, y + size / 2
+    rect("met4", cx - 0.8, cy - 0.8, cx + 0.8, cy + 0.8)
+    for dx in (-0.45, 0.0, 0.45):
+        for dy in (-0.45, 0.0, 0.45):
+            square("via3", cx + dx, cy + dy, 0.2)
 
 
 def mim_array(x0, y0):
     """Cf in the middle of the ten C2 units, a ring of dummies on csa_out around them."""
-    pitch = MIM_UNIT + 1.6
     cols, rows = 7, 5
+    # Widen the two gaps beside the middle column: the in lead of Cf leaves through one of them.
+    gaps = [1.6, 1.6, MIM_IN_GAP, MIM_IN_GAP, 1.6, 1.6]
+    column_x = [x0]
+    for gap in gaps:
+        column_x.append(column_x[-1] + MIM_UNIT + gap)
+    pitch = MIM_UNIT + 1.6
     roles = {}
     for r in range(rows):
         for c in range(cols):
@@ -415,13 +427,14 @@ def mim_array(x0, y0):
     for r, c in [(1, 2), (1, 3), (1, 4), (2, 1), (2, 2), (2, 4), (2, 5), (3, 2), (3, 3), (3, 4)]:
         roles[r, c] = "c2"
     roles[2, 3] = "cf"
-    ux = lambda c: x0 + c * pitch
+    ux = lambda c: column_x[c]
     uy = lambda r: y0 + r * pitch
+    half = MIM_UNIT / 2
     for (r, c), role in roles.items():
         mim(ux(c), uy(r), MIM_UNIT)
         if role == "dummy":
-            cx = ux(c) + MIM_UNIT / 2
-            rect("met4", cx - 0.3, uy(r) - 0.8, cx + 0.3, uy(r) + 0.2)
+            cx = ux(c) + half
+            rect("met4", cx - 0.3, uy(r) - 0.8, cx + 0.3, uy(r) + half)
             via3(cx, uy(r) - 0.8)
 
     # bottom plates on csa_out: one strip a column, joined along the bottom
@@ -432,27 +445,26 @@ def mim_array(x0, y0):
     line("csa_out", uy(0) - 1.0, ux(0) - 5.0, "met3", 0.8)
 
     # top plates of C2 on cr
-    half = MIM_UNIT / 2
     for r, c0, c1 in [(1, 2, 4), (2, 1, 2), (2, 4, 5), (3, 2, 3)]:
         cy = uy(r) + half
-        rect("met4", ux(c0) + half, cy - 0.4, ux(c1) + half, cy + 0.4)
+        rect("met4", ux(c0) + half, cy - 0.3, ux(c1) + half, cy + 0.3)
     for c, r0, r1 in [(2, 1, 3), (4, 1, 3)]:
         cx = ux(c) + half
-        rect("met4", cx - 0.4, uy(r0) + half, cx + 0.4, uy(r1) + half)
+        rect("met4", cx - 0.3, uy(r0) + half, cx + 0.3, uy(r1) + half)
     gap_x = ux(2) - 0.8
-    rect("met4", gap_x - 0.25, uy(1) + half - 0.4, ux(2) + 0.2, uy(1) + half + 0.4)
-    rect("met4", gap_x - 0.25, uy(0) - 3.0, gap_x + 0.25, uy(1) + half + 0.4)
+    rect("met4", gap_x - 0.25, uy(1) + half - 0.3, ux(2) + half, uy(1) + half + 0.3)
+    rect("met4", gap_x - 0.25, uy(0) - 3.0, gap_x + 0.25, uy(1) + half + 0.3)
     rect("met4", ux(0) - 3.5, uy(0) - 3.0, gap_x + 0.25, uy(0) - 2.5)
     via3(ux(0) - 3.2, uy(0) - 2.75)
     line("cr", uy(0) - 2.75, ux(0) - 3.0, "met3", 0.4)
 
-    # top plate of Cf on in, out through the gap beside it
-    gap_x = ux(4) - 0.8
+    # top plate of Cf on in, out through the middle of the wide gap beside it
+    gap_x = ux(4) - MIM_IN_GAP / 2
     cy = uy(2) + half
-    rect("met4", ux(3) + MIM_UNIT - 0.2, cy - 0.25, gap_x + 0.25, cy + 0.25)
+    rect("met4", ux(3) + half, cy - 0.15, gap_x + 0.15, cy + 0.15)
     top_y = uy(rows - 1) + MIM_UNIT + 2.5
-    rect("met4", gap_x - 0.25, cy - 0.25, gap_x + 0.25, top_y + 0.25)
-    rect("met4", ux(0) - 3.5, top_y - 0.25, gap_x + 0.25, top_y + 0.25)
+    rect("met4", gap_x - 0.15, cy - 0.15, gap_x + 0.15, top_y + 0.15)
+    rect("met4", ux(0) - 3.5, top_y - 0.15, gap_x + 0.15, top_y + 0.15)
     via3(ux(0) - 3.2, top_y)
     line("in", top_y, ux(0) - 3.0, "met3", 0.4)
     return ux(cols - 1) + MIM_UNIT, top_y + 1.0
@@ -463,8 +475,8 @@ def mim_single(x0, y0, size, top_net, bottom_net):
     rect("met3", x0 - 3.0, y0 - 0.14, x0, y0 + 1.0)
     line(bottom_net, y0 + 0.4, x0 - 2.5, "met3", 0.8)
     top_y = y0 + size + 1.8
-    rect("met4", x0 + 0.5, y0 + size - 1.0, x0 + 1.5, top_y + 0.25)
-    rect("met4", x0 - 3.5, top_y - 0.25, x0 + 1.5, top_y + 0.25)
+    rect("met4", x0 + size / 2 - 0.5, y0 + size / 2, x0 + size / 2 + 0.5, top_y + 0.25)
+    rect("met4", x0 - 3.5, top_y - 0.25, x0 + size / 2 + 0.5, top_y + 0.25)
     via3(x0 - 3.2, top_y)
     line(top_net, top_y, x0 - 3.0, "met3", 0.4)
     return top_y + 1.0
