@@ -535,13 +535,22 @@ y = group(NMOS_ORDER, "n", "vss", X0, y + 3.0)
 y = group(PMOS_ORDER, "p", "vdd", X0, y + 3.0)
 for name, tie in OWN_WELLS:
     y = group([name], "p", tie, X0, y + 3.0)
-height = y + 2.0
 print(f"transistor groups up to y = {y:.1f} um")
 
 # Tracks and their taps
+# Run each track only as far as its own taps reach, so that long neighbours do not couple.
+span = {}
+for net, y_line, _, _, width in lines:
+    low, high = span.get(net, (y_line, y_line))
+    span[net] = (min(low, y_line - width / 2 - 0.3), max(high, y_line + width / 2 + 1.3))
+# The supplies run the whole height: they shield in from csa_out.
+full = (min(low for low, _ in span.values()), max(high for _, high in span.values()))
+for net in TRACK_WIDE:
+    span[net] = full
 for net in order:
     width = TRACK_WIDE.get(net, 0.32)
-    rect("met2", track_x[net] - width / 2, 0.0, track_x[net] + width / 2, height)
+    low, high = span[net]
+    rect("met2", track_x[net] - width / 2, low, track_x[net] + width / 2, high)
 for net, y_line, x_end, layer, width in lines:
     tx = track_x[net]
     rect(layer, tx - 0.2, y_line - width / 2, x_end, y_line + width / 2)
@@ -551,11 +560,12 @@ for net, y_line, x_end, layer, width in lines:
     else:
         via2(tx, y_line)
 
-# Port labels on the tracks
+# Port labels at the top of their tracks
 for net in PORTS:
     tx = track_x[net]
-    rect("met2_pin", tx - 0.16, height - 1.0, tx + 0.16, height - 0.2)
-    top.shapes(index["met2_label"]).insert(db.Text(net, db.Trans(grid(tx), grid(height - 0.6))))
+    high = span[net][1]
+    rect("met2_pin", tx - 0.16, high - 0.9, tx + 0.16, high - 0.1)
+    top.shapes(index["met2_label"]).insert(db.Text(net, db.Trans(grid(tx), grid(high - 0.5))))
 
 bbox = top.dbbox()
 print(f"cell core: {bbox.width():.1f} x {bbox.height():.1f} um")
