@@ -92,8 +92,11 @@ OWN_WELLS = [("XM4", "s4"), ("XMC1P", "p1")]
 PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f "
          "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b").split()
 
-# Track order from the devices outward: in nearest, a wide vss between in and csa_out
+# Track order from the devices outward: in nearest, a wide vss between in and csa_out, then the
+# high-impedance and moving nets, each followed by a grounded shield track
 TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
+SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p1", "s4", "s4p", "rm", "rmp",
+            "rt", "rbp", "hc", "i0s1", "i0s2"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
@@ -493,7 +496,11 @@ for entry in RES:
 for entry in MIM_FF:
     nets += [entry[2], entry[3]]
 nets += PORTS
-order = ["in", "vss", "csa_out"]
+order = ["in", "vss"]
+shields = []
+for net in SHIELDED:
+    shields.append(f"shield{len(shields)}")
+    order += [net, shields[-1]]
 for net in nets:
     if net not in order and net != "vdd":
         order.append(net)
@@ -545,7 +552,7 @@ for net, y_line, _, _, width in lines:
     span[net] = (min(low, y_line - width / 2 - 0.3), max(high, y_line + width / 2 + 1.3))
 # The supplies run the whole height: they shield in from csa_out.
 full = (min(low for low, _ in span.values()), max(high for _, high in span.values()))
-for net in TRACK_WIDE:
+for net in list(TRACK_WIDE) + shields:
     span[net] = full
 for net in order:
     width = TRACK_WIDE.get(net, 0.32)
@@ -559,6 +566,14 @@ for net, y_line, x_end, layer, width in lines:
             via1(tx, vy)
     else:
         via2(tx, y_line)
+
+# Tie the shields to vss above and below the tracks
+for bar_y in (full[0] - 0.6, full[1] + 0.4):
+    rect("met1", track_x[shields[-1]] - 0.2, bar_y - 0.2, track_x["vss"] + 0.2, bar_y + 0.2)
+    for net in shields + ["vss"]:
+        low, high = span[net]
+        rect("met2", track_x[net] - 0.16, min(low, bar_y - 0.2), track_x[net] + 0.16, max(high, bar_y + 0.2))
+        via1(track_x[net], bar_y)
 
 # Port labels at the top of their tracks
 for net in PORTS:
