@@ -177,9 +177,9 @@ def row_height(wf, levels):
 
 
 def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
-    """Draw islands of fingers at one width and length; each island is (strip nets, gate nets).
-    Gates on the row's gate net join a poly bar above, others (dummies) tie below to the outer
-    strip of the same net. Returns the right edge."""
+    """Islands of fingers of one width and length, each island a list of strip nets and gate nets.
+    Gates on the row's gate join a poly bar above; the others are dummies, tied below to the
+    outer strip of their own net. Returns the right edge."""
     implant = "psdm" if kind == "p" else "nsdm"
     strips = []
     gates = []
@@ -188,7 +188,7 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
         left = x
         for i, net in enumerate(strip_nets):
             width = SD_END if i in (0, len(strip_nets) - 1) else sd
-            strips.append((x, x + width, net, i == 0, i == len(strip_nets) - 1))
+            strips.append((x, x + width, net))
             x += width
             if i < len(gate_nets):
                 gates.append((x, gate_nets[i], strips[-1]))
@@ -201,7 +201,7 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
     # nets of the straps: source on top, the rest below in levels
     top_net = islands[0][0][0]
     bottom_nets = []
-    for _, _, net, _, _ in strips:
+    for _, _, net in strips:
         if net != top_net and net not in bottom_nets:
             bottom_nets.append(net)
     bar_y0 = y0 + wf + BAR_GAP
@@ -211,7 +211,7 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
 
     # strips: contacts, li and first metal
     ys = steps(y0 + 0.06, y0 + wf - 0.06, 0.34, 0.17) if wf >= 0.29 else [y0 + wf / 2]
-    for sx0, sx1, net, _, _ in strips:
+    for sx0, sx1, net in strips:
         cx = (sx0 + sx1) / 2
         for cy in ys:
             square("licon", cx, cy, 0.17)
@@ -271,7 +271,7 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
         rect("li", x0 - 1.0, bar_y0, centres[-1] + 0.085, bar_y1)
         mcon(x0 - 0.9, (bar_y0 + bar_y1) / 2)
         line(gate, (bar_y0 + bar_y1) / 2, x0 - 0.8)
-    return right, len(bottom_nets)
+    return right
 
 
 def device_rows(name):
@@ -329,7 +329,7 @@ def group(names, kind, tie, x0, y0):
         levels = max(1, len(nets) - 1)
         below, above = row_height(wf, levels)
         y += below
-        right, _ = mos_row(x0, y, rkind, wf, l, islands, gate, sd)
+        right = mos_row(x0, y, rkind, wf, l, islands, gate, sd)
         width = max(width, right - x0)
         y += above + 0.3
         placed.append(y)
