@@ -95,6 +95,7 @@ PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f v
 # Track order from the devices outward: in nearest, a wide vss between in and csa_out, then the
 # high-impedance and moving nets, each followed by a grounded shield track
 TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
+TRACK_GAP = {"in": 2.5}
 SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p1", "s4", "s4p", "rm", "rmp",
             "rt", "rbp", "hc", "i0s1", "i0s2"]
 
@@ -509,6 +510,7 @@ order.append("vdd")
 track_x = {}
 x = 0.0
 for net in reversed(order):
+    x += TRACK_GAP.get(net, 0.0)
     width = TRACK_WIDE.get(net, 0.32)
     track_x[net] = x + width / 2
     x += width + 0.5
