@@ -92,10 +92,11 @@ OWN_WELLS = [("XM4", "s4"), ("XMC1P", "p1")]
 PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f "
          "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b").split()
 
-# Track order from the devices outward: in nearest, a wide vss between in and csa_out, then the
-# high-impedance and moving nets, each followed by a grounded shield track
+# Track order from the devices outward on the west side: a wide vss, then the high-impedance
+# and moving nets, each followed by a grounded shield track
 TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
-TRACK_GAP = {"in": 2.5}
+# in alone has its track on the east side, so that no other net's tap crosses it
+EAST = {"in"}
 SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p1", "s4", "s4p", "rm", "rmp",
             "rt", "rbp", "hc", "i0s1", "i0s2"]
 
@@ -205,6 +206,9 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
     for _, _, net in strips:
         if net != top_net and net not in bottom_nets:
             bottom_nets.append(net)
+    # Put a strap of the source net between two drain straps (M1 beside M2) as a shield.
+    if len(bottom_nets) > 1:
+        bottom_nets.insert(1, top_net)
     bar_y0 = y0 + wf + BAR_GAP
     bar_y1 = bar_y0 + BAR
     top_y0 = bar_y1 + 0.25
@@ -235,12 +239,20 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
         rect("met1", cx - 0.145, low, cx + 0.145, high)
 
     # straps
-    rect("met1", x0, top_y0, max(s[1] for s in strips if s[2] == top_net) - 0.05, top_y1)
-    line(top_net, (top_y0 + top_y1) / 2, x0 + 0.1)
+    def strap(net, y_low, y_high):
+        first = min(s[0] for s in strips if s[2] == net) + 0.05
+        last = max(s[1] for s in strips if s[2] == net) - 0.05
+        if net in EAST:
+            rect("met1", first, y_low, last, y_high)
+            line(net, (y_low + y_high) / 2, last - 0.1)
+        else:
+            rect("met1", x0, y_low, last, y_high)
+            line(net, (y_low + y_high) / 2, x0 + 0.1)
+
+    strap(top_net, top_y0, top_y1)
     for level, net in enumerate(bottom_nets):
-        strap = y0 - 0.65 - 0.6 * level
-        rect("met1", x0, strap - 0.2, max(s[1] for s in strips if s[2] == net) - 0.05, strap + 0.2)
-        line(net, strap, x0 + 0.1)
+        y_strap = y0 - 0.65 - 0.6 * level
+        strap(net, y_strap - 0.2, y_strap + 0.2)
 
     # gates: poly fingers, bar above for the row gate, pads below for dummies
     main = [g for g in gates if g[1] == gate]
@@ -269,9 +281,15 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
         for cx in centres:
             square("licon", cx, (bar_y0 + bar_y1) / 2, 0.17)
         rect("npc", bx0 - 0.1, bar_y0 - 0.02, bx1 + 0.1, bar_y1 + 0.02)
-        rect("li", x0 - 1.0, bar_y0, centres[-1] + 0.085, bar_y1)
-        mcon(x0 - 0.9, (bar_y0 + bar_y1) / 2)
-        line(gate, (bar_y0 + bar_y1) / 2, x0 - 0.8)
+        bar_y = (bar_y0 + bar_y1) / 2
+        if gate in EAST:
+            rect("li", centres[0] - 0.085, bar_y0, right + 1.0, bar_y1)
+            mcon(right + 0.9, bar_y)
+            line(gate, bar_y, right + 0.8)
+        else:
+            rect("li", x0 - 1.0, bar_y0, centres[-1] + 0.085, bar_y1)
+            mcon(x0 - 0.9, bar_y)
+            line(gate, bar_y, x0 - 0.8)
     return right
 
 
@@ -327,7 +345,8 @@ def group(names, kind, tie, x0, y0):
     placed = []
     for index_row, (rkind, wf, l, islands, gate, sd) in enumerate(rows):
         nets = {n for strip_nets, _ in islands for n in strip_nets}
-        levels = max(1, len(nets) - 1)
+        drains = len(nets) - 1
+        levels = max(1, drains + (1 if drains > 1 else 0))
         below, above = row_height(wf, levels)
         y += below
         right = mos_row(x0, y, rkind, wf, l, islands, gate, sd)
@@ -336,7 +355,7 @@ def group(names, kind, tie, x0, y0):
         placed.append(y)
         if index_row < len(rows) - 1:
             y += 0.5 + 0.3
-    ring_x0, ring_x1 = x0 - 2.0, x0 + width + 1.5
+    ring_x0, ring_x1 = x0 - 2.0, x0 + width + 2.5
     for ys in placed[:-1]:
         tap_strip(ring_x0, ring_x1, ys, kind)
     tap_strip(ring_x0, ring_x1, y0, kind)
@@ -467,10 +486,11 @@ def mim_array(x0, y0):
     cy = uy(2) + half
     rect("met4", ux(3) + half, cy - 0.15, gap_x + 0.15, cy + 0.15)
     top_y = uy(rows - 1) + MIM_UNIT + 2.5
+    east = ux(cols - 1) + MIM_UNIT + 2.0
     rect("met4", gap_x - 0.15, cy - 0.15, gap_x + 0.15, top_y + 0.15)
-    rect("met4", ux(0) - 3.5, top_y - 0.15, gap_x + 0.15, top_y + 0.15)
-    via3(ux(0) - 3.2, top_y)
-    line("in", top_y, ux(0) - 3.0, "met3", 0.4)
+    rect("met4", gap_x - 0.15, top_y - 0.15, east + 0.3, top_y + 0.15)
+    via3(east, top_y)
+    line("in", top_y, east - 0.2, "met3", 0.4)
     return ux(cols - 1) + MIM_UNIT, top_y + 1.0
 
 
@@ -497,20 +517,19 @@ for entry in RES:
 for entry in MIM_FF:
     nets += [entry[2], entry[3]]
 nets += PORTS
-order = ["in", "vss"]
+order = ["vss"]
 shields = []
 for net in SHIELDED:
     shields.append(f"shield{len(shields)}")
     order += [net, shields[-1]]
 for net in nets:
-    if net not in order and net != "vdd":
+    if net not in order and net not in EAST and net != "vdd":
         order.append(net)
 order.append("vdd")
 
 track_x = {}
 x = 0.0
 for net in reversed(order):
-    x += TRACK_GAP.get(net, 0.0)
     width = TRACK_WIDE.get(net, 0.32)
     track_x[net] = x + width / 2
     x += width + 0.5
@@ -547,6 +566,10 @@ for name, tie in OWN_WELLS:
 print(f"transistor groups up to y = {y:.1f} um")
 
 # Tracks and their taps
+east_x = top.dbbox().right + 3.0
+for net in sorted(EAST):
+    track_x[net] = east_x
+    east_x += 0.82
 # Run each track only as far as its own taps reach, so that long neighbours do not couple.
 span = {}
 for net, y_line, _, _, width in lines:
@@ -556,13 +579,14 @@ for net, y_line, _, _, width in lines:
 full = (min(low for low, _ in span.values()), max(high for _, high in span.values()))
 for net in list(TRACK_WIDE) + shields:
     span[net] = full
-for net in order:
+for net in order + sorted(EAST):
     width = TRACK_WIDE.get(net, 0.32)
     low, high = span[net]
     rect("met2", track_x[net] - width / 2, low, track_x[net] + width / 2, high)
 for net, y_line, x_end, layer, width in lines:
     tx = track_x[net]
-    rect(layer, tx - 0.2, y_line - width / 2, x_end, y_line + width / 2)
+    overhang = 0.2 if tx > x_end else -0.2
+    rect(layer, tx + overhang, y_line - width / 2, x_end, y_line + width / 2)
     if layer == "met1":
         for vy in steps(y_line - width / 2, y_line + width / 2, 0.32, 0.32):
             via1(tx, vy)
