@@ -40,7 +40,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Run sign-off on every configuration
-signoff: deps rtl
+signoff: deps rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -27,7 +27,7 @@ boosted.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by the clean-clone
+Every figure below comes from the schematic (made before the core was drawn) and was made by the clean-clone
 CI run (`bash .ci/run` with an empty HOME) of commit 41b7273 on 2026-12-23, whose `signoff run`
 ended SIGNOFF OPEN. Rows are judged at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high)
 and ff_hot (1.98 V, 70 C, res and cap low). A wake-up time of 44.99 us is the length of the trace:
@@ -78,7 +78,8 @@ it needs with pip.
 | `make sim` | runs every bench of the whole channel at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the measurement tests, the build, `signoff run` on each configuration, and the pending list |
 
-`make dr7` prints the CSA output level at +10 and +50 pA in both comdir settings.
+`make dr7` prints the CSA output level at +10 and +50 pA in both comdir settings. `make layout`
+draws the core into build/layout/core.gds, and `make plot` redraws its picture, doc/layout_core.png.
 
 ## Sign-off
 
@@ -128,12 +129,14 @@ normal operating point before the hold switch opens. `pd` high returns to SLEEP 
 | `benches/` | one ngspice deck a bench, the bench detector and harness, the runner and the stability bench |
 | `measure/` | peaking time, ENC integral, INL fit and settling time, used by the benches |
 | `tests/` | tests of the measurement scripts on analytic CR-RC^4 pulses (`tests/cases/` holds the inputs and their generator) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design failures met so far |
+| `layout/` | the drawn core (a klayout.db script) and the generator of its picture |
+| `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
+| `doc/` | the design review table, the design failures met so far and the picture of the core layout |
 
 Every bench drives the channel through the bench detector: 20 pF, a leakage source of +1 or -1 nA
 with comdir set to match, and a 52 Mohm resistor through 1 nF for the detector's shot noise. Its
 capacitor starts at the awake level of `in`, which the runner takes from a first operating-point
 pass. Charge enters through a 100 fF test capacitor driven with 10 ns edges, and `out` drives 5 pF.
-The channel is simulated with junction areas on every device and estimated wire loads, because no
-block is drawn yet.
+The channel is simulated with junction areas on every device. The core is drawn, so its schematic
+carries no estimated wire loads any more; signoff/core.toml simulates the core from its Magic
+extraction, and the other blocks still carry their estimated loads.
