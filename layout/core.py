@@ -95,8 +95,11 @@ PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f v
 # Track order from the devices outward on the west side: a wide vss, then the high-impedance
 # and moving nets, each followed by a grounded shield track
 TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
-# in alone has its track on the east side, so that no other net's tap crosses it
+# in alone has its track on the east side, so that no other net's tap crosses it. The rows
+# below stand against the east side of their group, which keeps their in taps short.
 EAST = {"in"}
+EAST_ROWS = {"XMIN", "XHDN", "XHDP", "XHCN", "XHCP", "XI0IN1"}
+TRACK_SPACE = 0.9
 SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p1", "s4", "s4p", "rm", "rmp",
             "rt", "rbp", "hc", "i0s1", "i0s2"]
 
@@ -336,21 +339,28 @@ def tap_column(x0, y0, y1, kind):
         square("licon", x0 + 0.25, cy, 0.17)
 
 
+def row_width(islands, l, sd):
+    total = 0.0
+    for strip_nets, gate_nets in islands:
+        total += 2 * SD_END + (len(strip_nets) - 2) * sd + len(gate_nets) * l + 0.9
+    return total - 0.9
+
+
 def group(names, kind, tie, x0, y0):
     """Rows stacked with tap strips between them inside a tap ring. Returns the top edge."""
-    rows = [r for name in names for r in device_rows(name)]
+    rows = [(name, r) for name in names for r in device_rows(name)]
     print(f"group {tie}: {len(rows)} rows")
-    width = 0
+    width = max(row_width(r[3], r[2], r[5]) for _, r in rows)
     y = y0 + 0.5 + 0.3
     placed = []
-    for index_row, (rkind, wf, l, islands, gate, sd) in enumerate(rows):
+    for index_row, (name, (rkind, wf, l, islands, gate, sd)) in enumerate(rows):
         nets = {n for strip_nets, _ in islands for n in strip_nets}
         drains = len(nets) - 1
         levels = max(1, drains + (1 if drains > 1 else 0))
         below, above = row_height(wf, levels)
         y += below
-        right = mos_row(x0, y, rkind, wf, l, islands, gate, sd)
-        width = max(width, right - x0)
+        x_row = x0 + width - row_width(islands, l, sd) if name in EAST_ROWS else x0
+        mos_row(x_row, y, rkind, wf, l, islands, gate, sd)
         y += above + 0.3
         placed.append(y)
         if index_row < len(rows) - 1:
@@ -532,7 +542,7 @@ x = 0.0
 for net in reversed(order):
     width = TRACK_WIDE.get(net, 0.32)
     track_x[net] = x + width / 2
-    x += width + 0.5
+    x += width + TRACK_SPACE
 X0 = x + 3.0
 print(f"{len(order)} tracks, blocks start at x = {X0:.2f} um")
 
