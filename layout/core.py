@@ -82,10 +82,12 @@ MIM_IN_GAP = 4.0
 MIM_FF = [("XCFF", 14.1, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
 
 # Groups of rows: substrate ring for NMOS, n-well ring for PMOS
-NMOS_ORDER = ["XI0CR", "XI0IN3", "XI0IN2", "XI0IN1", "XPY", "XPX", "XENP", "XSBP", "XM4P", "XMFP",
-              "XCLY", "XCLX", "XMC2F", "pair_n", "XM3", "XMF", "XMS2F", "XSW2F", "XMS2", "XMN2C",
-              "XMS1F", "XSW1F", "XMS1", "XHCC", "XHCN", "XHDN", "XHN"]
-PMOS_ORDER = ["XHP", "XHDP", "XHCP", "XMC2", "XMC1", "XMIN", "XM3P", "pair_p", "XSB", "XEN",
+# Rows on in, csa_out and cr gather at the top of the NMOS group and the bottom of the PMOS
+# group, on either side of the MIM array, which keeps those three tracks short.
+NMOS_ORDER = ["XMS1", "XSW1F", "XMS1F", "XMS2", "XMS2F", "XM3", "XMF", "XPY", "XPX", "XENP", "XSBP",
+              "XMFP", "XCLY", "XCLX", "XHCC", "XM4P", "XMN2C", "XSW2F", "XI0IN3", "XI0IN2", "XI0CR",
+              "XMC2F", "pair_n", "XI0IN1", "XHCN", "XHDN", "XHN"]
+PMOS_ORDER = ["XHP", "XHDP", "XHCP", "pair_p", "XMC2", "XMIN", "XMC1", "XM3P", "XSB", "XEN",
               "XCLXP", "XCLYP", "XPXP", "XPYP"]
 OWN_WELLS = [("XM4", "s4"), ("XMC1P", "p1")]
 
@@ -546,15 +548,8 @@ for net in reversed(order):
 X0 = x + 3.0
 print(f"{len(order)} tracks, blocks start at x = {X0:.2f} um")
 
-# MIM section
-y = 2.0
-right, y = mim_array(X0 + 6.0, y + 4.0)
-for name, size, top_net, bottom_net in MIM_FF:
-    y = mim_single(X0 + 6.0, y + 2.0, size, top_net, bottom_net)
-print(f"MIM section up to y = {y:.1f} um")
-
 # Resistor section, inside a substrate ring
-y += 3.0
+y = 2.0
 ring_y0 = y
 y += 2.0
 for name, w, l, net_a, net_b in RES:
@@ -568,11 +563,19 @@ tap_column(res_right - 0.5, ring_y0, y + 0.5, "n")
 line("vss", ring_y0 + 0.25, X0 - 1.7)
 print(f"resistor section up to y = {y:.1f} um")
 
-# Transistor groups
+# NMOS group and the two PMOS in wells of their own
 y = group(NMOS_ORDER, "n", "vss", X0, y + 3.0)
-y = group(PMOS_ORDER, "p", "vdd", X0, y + 3.0)
 for name, tie in OWN_WELLS:
     y = group([name], "p", tie, X0, y + 3.0)
+
+# MIM section
+right, y = mim_array(X0 + 6.0, y + 6.0)
+for name, size, top_net, bottom_net in MIM_FF:
+    y = mim_single(X0 + 6.0, y + 2.0, size, top_net, bottom_net)
+print(f"MIM section up to y = {y:.1f} um")
+
+# PMOS group
+y = group(PMOS_ORDER, "p", "vdd", X0, y + 3.0)
 print(f"transistor groups up to y = {y:.1f} um")
 
 # Tracks and their taps
