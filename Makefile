@@ -1,11 +1,12 @@
 # adapulse
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := function noise pulse inl undershoot wakeup power startup stability
 CORNER ?= tt
 
-.PHONY: all deps rtl pytest signoff pending sim test dr7 clean
+.PHONY: all deps rtl layout plot pytest signoff pending sim test dr7 clean
 
 all: rtl
 
@@ -24,12 +25,22 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/sequencer.sv
 
+# Draw the core
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py $@
+
+# Draw the picture of the core
+plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/layout_core.png
+
 # Run the measurement tests
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Run sign-off on every configuration
-signoff: deps rtl
+signoff: deps rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
