@@ -1,7 +1,7 @@
 inl: linearity of the whole channel over 1000 to 20000 e at both leakage signs
 .include benches/harness.spice
 .include benches/awake.spice
-.param tau=3 iadj=8 ileak=1n comdir=0 charge=0
+.param tau=3 iadj=8 ileak=1n comdir=0 charge=0 cstairs=1e-18
 .param q1={1000*1.602176634e-19/100f} q2={2000*1.602176634e-19/100f} q3={5000*1.602176634e-19/100f}
 .param q4={10000*1.602176634e-19/100f} q5={15000*1.602176634e-19/100f} q6={20000*1.602176634e-19/100f}
 
@@ -16,7 +16,8 @@ Vstairs 0 stairs pwl(0 0 2u 0 2.01u {q1} 12u {q1} 12.01u {q1+q2} 22u {q1+q2} 22.
 + 32u {q1+q2+q3} 32.01u {q1+q2+q3+q4} 42u {q1+q2+q3+q4} 42.01u {q1+q2+q3+q4+q5}
 + 52u {q1+q2+q3+q4+q5} 52.01u {q1+q2+q3+q4+q5+q6})
 Rstairs stairs stairs_r 50
-Cstairs stairs_r in 100f
+* The staircase capacitor is near zero during the trim, so its steps stay off the trim pulses.
+Cstairs stairs_r in {cstairs}
 
 .control
 save out
@@ -26,6 +27,7 @@ echo "pulse charges (e): 1000 2000 5000 10000 15000 20000"
 
 * Move the trim's injector out of the way, because the staircase brings the charge here
 alterparam charge=0
+alterparam cstairs=100f
 
 * Take +1 nA on the pull half
 reset

@@ -88,3 +88,25 @@ In the same run, at -1 nA on the push half, `out` stayed 11 to 19 mV off its awa
 15 to 45 us at tt, while the pull half settled 8.9 us after release. After boost ends the CSA
 output must climb about 0.13 V at the leakage rate, and the pole-zero copy does not hide this
 recovery as well as it does on the pull half. The cause of the poorer tracking is not found yet.
+
+## Cascoded M1 drain lowered the pull-mode CSA level
+Cascoding M1 raised the M3 to M1 ratio by 4.5 to 7.7 %, which moved the pull-mode CSA output down
+by 13 to 17 mV and, at ss_cold, into its low-gain region (a 15 mV peak for 20000 e).
+Fix: XM3 resized from w=33 to w=31.
+
+## XMC2 at minimum length lost open-loop gain
+At l=0.15 the output cascode's gm·ro was about 7 and the gain at tt fell to 45.8 mV/fC.
+Fix: XMC1 and XMC2 at l=0.25.
+
+## Larger sink gates slowed the bias lines at wake-up
+The resized sinks left `in` 3.1 mV from V* at hold release at tt. Fix: 20 uA replicas and
+wider bypass switches on nb2, which bring it to 0.04 mV.
+
+## The staircase upset the Iadj trim in the INL deck
+The INL deck's charge staircase stepped during the trim transients, and every Iadj code read a
+tau_f near 4 us. Fix: the staircase capacitor is near zero until the trim is done.
+
+## Open: the drawing lags the repaired netlist
+The core was drawn (zero DRC errors in KLayout and Magic, LVS match) on the netlist of commit
+641e0e6. The CSA and FCS repairs changed device sizes and added devices afterwards, so LVS fails
+until the layout table is updated.
