@@ -67,6 +67,20 @@ sequencer, 271 e at 20 pF and 1.48 us peaking. The rows still missed are listed 
 the output-leg sink, which costs the gain and linearity there, and in push mode the baseline at
 `out` needs longer than 40 us to settle after the boosted reset ends.
 
+### Figures since the repairs of the first channel
+
+The table above is from commit 41b7273. The CSA headroom, FCS and trim repairs since then were
+run bench by bench with `signoff sim` on the schematic, not yet in a whole sign-off run. On the
+merged netlist: function 45.6 mV/fC at ss_cold, wakeup 32.1 us at ss_cold, ENC 248.4 e at tt with
+the trimmed codes, and INL 4.07 % at ss_cold with the trimmed Iadj code (missed, in
+`signoff/pending`). Before the merge, the CSA branch alone gave function 45.5 to 54.7 mV/fC and
+INL 0.17 % or less at every corner at Iadj code 8, and the FCS branch alone gave wakeup 14.7 us at
+tt and ff_hot and 14.7 to 18.5 us over the ten mismatch samples at tt.
+
+The drawn core (`make layout`, `layout/core.py`) has zero DRC errors in KLayout and Magic and
+matched the netlist of commit 641e0e6 in LVS. It has not been redrawn for the repaired netlist,
+so LVS fails on the present one and the channel is still simulated on the schematic.
+
 ## Quick start
 
 Two commands set up and run everything on a fresh machine of this project's kind (SKY130 under
