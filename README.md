@@ -69,13 +69,12 @@ the output-leg sink, which costs the gain and linearity there, and in push mode 
 
 ### Figures since the repairs of the first channel
 
-The table above is from commit 41b7273. The CSA headroom, FCS and trim repairs since then were
-run bench by bench with `signoff sim` on the schematic, not yet in a whole sign-off run. On the
-merged netlist: function 45.6 mV/fC at ss_cold, wakeup 32.1 us at ss_cold, ENC 248.4 e at tt with
-the trimmed codes, and INL 4.07 % at ss_cold with the trimmed Iadj code (missed, in
-`signoff/pending`). Before the merge, the CSA branch alone gave function 45.5 to 54.7 mV/fC and
-INL 0.17 % or less at every corner at Iadj code 8, and the FCS branch alone gave wakeup 14.7 us at
-tt and ff_hot and 14.7 to 18.5 us over the ten mismatch samples at tt.
+The table above is from commit 41b7273. After the CSA headroom, FCS and trim repairs, the
+clean-clone CI run of commit 5aebbc9 on 2026-12-23 (schematic) ended SIGNOFF OPEN with 15 of 22
+rows met: function 45.6 mV/fC and wakeup 32.1 us at ss_cold, wakeup_mismatch 14.74 us in every
+sample, ENC 248.4 e at tt with the trimmed codes, and INL 4.07 % at ss_cold with the trimmed Iadj
+code (missed, in `signoff/pending`). In the same run `signoff/core.toml` passed DRC and
+extraction and stood open on LVS and core_enc.
 
 The drawn core (`make layout`, `layout/core.py`) has zero DRC errors in KLayout and Magic and
 matched the netlist of commit 641e0e6 in LVS. It has not been redrawn for the repaired netlist,
