@@ -73,12 +73,11 @@ echo "tau_code = $tau_code"
 alterparam tau=$tau_code
 option temp=$corner_temp
 
-* Search each sign for the fastest reset whose tau_f still reaches 20 us
-* tau_f rises with the code at some corners and falls at others, so both end codes are run first
-* and the search bisects between the end that reaches 20 us and the end that does not.
-* tau_f comes from three equally spaced samples of the csa_out decay after 20000 e, which need no
-* final value. A decay that is not a falling exponential reads as a tau_f of 0.
-alterparam charge=20000
+* Bisect each sign for the CSA output level nearest half the supply
+* Iadj moves the level by 25 to 35 mV a code and tau_f by a few percent over the whole range, so
+* the code is chosen for the level. Half the supply leaves the CSA its gain for the pulse and the
+* pile-up above the level and for the pull-mode floor below it at every corner.
+save out vdd xbench.xchannel.csa_out
 foreach sign 1 -1
   setplot const
   if $sign > 0
@@ -88,83 +87,87 @@ foreach sign 1 -1
     alterparam ileak=-1n
     alterparam comdir=1
   end
-  let step = 0
-  let good = -1
-  let bad = -1
-  let first_tau = 0
-  let searching = 1
-  while searching > 0
+  alterparam charge=0
+  let low = -1
+  let high = 16
+  let low_offset = 0
+  let high_offset = 0
+  while high - low > 1
     setplot const
-    let code = floor((good + bad) / 2)
-    if step = 0
-      let code = 0
+    let code = floor((low + high) / 2)
+    alterparam iadj=$&code
+    reset
+    tran 10n 0.1u
+    meas tran level find v(xbench.xchannel.csa_out) at=50n
+    meas tran supply find v(vdd) at=50n
+    let offset = level - supply / 2
+    set run = $curplot
+    setplot const
+    let level = {$run}.level
+    let offset = {$run}.offset
+    echo "iadj trim step: sign $sign code $&code level $&level V"
+    let above = 0
+    if offset > 0
+      let above = 1
     end
-    if step = 1
-      let code = 15
+    if above = (1 + $sign) / 2
+      let low = code
+      let low_offset = offset
+    else
+      let high = code
+      let high_offset = offset
     end
+  end
+  let code = high
+  if low >= 0
+    if high > 15
+      let code = low
+    else
+      if abs(low_offset) < abs(high_offset)
+        let code = low
+      end
+    end
+  end
+
+* Check tau_f at the level code and step the code down while tau_f is short of 20 us
+* tau_f falls slowly as the code rises, so lower codes trade a little level for a slower reset.
+  alterparam charge=20000
+  let good = -1
+  let bad = code + 1
+  let checking = 1
+  while checking > 0
+    setplot const
     alterparam iadj=$&code
     reset
     tran 10n 22u
+    meas tran base find v(xbench.xchannel.csa_out) at=1.9u
     meas tran first find v(xbench.xchannel.csa_out) at=5u
-    meas tran second find v(xbench.xchannel.csa_out) at=11u
-    meas tran third find v(xbench.xchannel.csa_out) at=17u
-    let ratio = (first - second) / (second - third)
+    meas tran last find v(xbench.xchannel.csa_out) at=21u
     let tau_f = 0
-    if ratio > 1
-      let tau_f = 6e-6 / ln(ratio)
+    if (first - base) > (last - base)
+      if (last - base) > 0
+        let tau_f = 16e-6 / ln((first - base) / (last - base))
+      end
     end
     let draw = @m.xbench.xchannel.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]
     echo "mismatch draw: $&draw"
     set run = $curplot
     setplot const
     let tau_f = {$run}.tau_f
-    echo "iadj trim step: sign $sign code $&code tau_f $&tau_f s"
-    if step = 0
-      let first_tau = tau_f
+    echo "iadj tau check: sign $sign code $&code tau_f $&tau_f s"
+    if tau_f >= 20e-6
+      let good = code
+    else
+      let bad = code
     end
-    if step = 1
-      let searching = 0
-      if first_tau >= 20e-6
-        let good = 0
-        let bad = 15
-        if tau_f >= 20e-6
-          let searching = 0
-          if tau_f < first_tau
-            let good = 15
-          end
-          let bad = good
-        else
-          let searching = 1
-        end
-      else
-        if tau_f >= 20e-6
-          let good = 15
-          let bad = 0
-          let searching = 1
-        else
-          echo "trim error: no Iadj code reaches a tau_f of 20 us at sign $sign"
-          let good = 0
-          let bad = 0
-          if tau_f > first_tau
-            let good = 15
-            let bad = 15
-          end
-        end
-      end
+    let code = floor((good + bad) / 2)
+    if bad - good <= 1
+      let checking = 0
     end
-    if step > 1
-      if tau_f >= 20e-6
-        let good = code
-      else
-        let bad = code
-      end
-    end
-    if step >= 1
-      if abs(good - bad) <= 1
-        let searching = 0
-      end
-    end
-    let step = step + 1
+  end
+  if good < 0
+    echo "trim error: no Iadj code up to the level code reaches a tau_f of 20 us at sign $sign"
+    let good = 0
   end
   if $sign > 0
     set iadj_pos = "$&good"
