@@ -76,12 +76,19 @@ The first whole-channel pulses came out negative. The bench's test capacitor was
 rising edge, which injects holes, while the anode collects electrons.
 Fix: the injector drives the test capacitor with a falling edge.
 
-## Open: CSA gain collapses at ss_cold in pull mode
-In the CI run of 2026-12-23 the gain at ss_cold was 31.9 mV/fC and the INL 3.6 %. At 1.62 V the
-pull half holds the CSA output near 0.44 V (vdd less the Rs drop and M4's VSG), below what the
-output-leg sink needs, so the sink leaves saturation and the CSA's gain collapses.
-Fix not made yet: raise the pull-mode output level at ss_cold (a wider M4 or a smaller Rs drop at
-the same B·Rs) or give the output-leg sink less headroom.
+## CSA gain collapsed at ss_cold in pull mode
+Three attempts, each on the inl bench at ss_cold.
+1. CI run of 2026-12-23 on the first channel: 31.9 mV/fC and 3.6 % INL at Iadj code 8. At 1.62 V
+   the pull half held the CSA output near 0.44 V, below what the output-leg sink needs.
+2. The CSA headroom repair (low-VSG M4, resized sinks and cascodes) gave 0.17 % at code 8.
+3. With the first production trim (fastest code whose tau_f reached 20 us) the CI run of commit
+   5aebbc9 read 4.07 %. The search picked code 13, which put the output back at 0.48 V.
+A sweep of all codes at ss_cold showed why the search wandered. Iadj moves the CSA output by
+25 mV a code but tau_f by a few percent, so its tau_f readings (37 to 148 us, or no decay at all)
+came from the gain collapse below 0.55 V and not from the reset.
+Fix: the Iadj trim now bisects for the CSA output level nearest half the supply, and then steps
+the code down while tau_f is short of 20 us. INL at ss_cold reads 0.0098 % (codes 0 and 2) and
+0.026 % at ff_hot (codes 15 and 11), `signoff sim` of commit 61a54c5.
 
 ## Open: push-mode baseline settles too slowly after boost
 In the same run, at -1 nA on the push half, `out` stayed 11 to 19 mV off its awake level from
