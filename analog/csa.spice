@@ -49,10 +49,4 @@ XHCC vss hc vss vss sky130_fd_pr__nfet_01v8 w=225 l=10 nf=15 ad=65.3 as=65.3 pd=
 XHDN in hold_d in vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ half of XHN plus XHCN, about 27 fC
 XHDP in hold_e in vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ half of XHP plus XHCP, about 6 fC
 
-* wiring
-Cw_a a vss 100f $ estimated wire load
-Cw_b b vss 50f $ estimated wire load
-Cw_in in vss 50f $ estimated wire load
-Cw_csa_out csa_out vss 50f $ estimated wire load
-
 .ends csa

@@ -97,8 +97,4 @@ XC2H cr csa_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ Cf unit
 XC2I cr csa_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ Cf unit
 XC2J cr csa_out sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ Cf unit
 
-* wiring
-Cw_x x vss 20f $ estimated wire load
-Cw_xp xp vss 20f $ estimated wire load
-
 .ends fcs

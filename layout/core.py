@@ -11,8 +11,8 @@ import klayout.db as db
 MOS = [
     # name, kind, w, l, nf, rows, drain, gate, source
     ("XMIN", "p", 2400, 0.5, 480, 8, "a", "in", "vdd"),
-    ("XMC1", "p", 480, 0.15, 48, 2, "b", "vc1f", "a"),
-    ("XMC2", "p", 100, 0.5, 20, 1, "csa_out", "vc2f", "b"),
+    ("XMC1", "p", 960, 0.25, 96, 2, "b", "vc1f", "a"),
+    ("XMC2", "p", 400, 0.25, 40, 1, "csa_out", "vc2f", "b"),
     ("XHP", "p", 20, 0.15, 4, 1, "csa_out", "hold_b", "in"),
     ("XHCP", "p", 30, 0.15, 6, 1, "hc", "hold_b", "in"),
     ("XHDP", "p", 25, 0.15, 5, 1, "in", "hold_e", "in"),
@@ -23,13 +23,14 @@ MOS = [
     ("XCLYP", "p", 1, 0.15, 1, 1, "yp", "cd_p", "vdd"),
     ("XPXP", "p", 1, 0.15, 1, 1, "xp", "hd_b", "vdd"),
     ("XPYP", "p", 1, 0.15, 1, 1, "yp", "hd_b", "vdd"),
-    ("XM4", "p", 20, 0.25, 2, 1, "y", "csa_out", "s4"),
+    ("XM4", "p", 80, 0.18, 8, 1, "y", "csa_out", "s4"),
     ("XMC1P", "p", 1, 0.5, 1, 1, "in", "vpc", "p1"),
-    ("XMS1", "n", 195, 1, 13, 1, "b", "nb1f", "ns1"),
-    ("XSW1F", "n", 20, 0.15, 2, 1, "b", "fast_b", "d1f"),
-    ("XMS1F", "n", 90, 1, 6, 1, "d1f", "nb1f", "ns1f"),
-    ("XMN2C", "n", 100, 0.5, 10, 1, "csa_out", "nbcf", "d2"),
-    ("XMS2", "n", 400, 2, 20, 1, "d2", "nb2f", "ns2"),
+    ("XMC2P", "p", 10, 0.5, 10, 1, "cr", "vpc", "p2"),
+    ("XMS1", "n", 390, 2, 26, 1, "b", "nb1f", "ns1"),
+    ("XSW1F", "n", 80, 0.15, 8, 1, "b", "fast_b", "d1f"),
+    ("XMS1F", "n", 180, 2, 12, 1, "d1f", "nb1f", "ns1f"),
+    ("XMN2C", "n", 400, 0.5, 40, 1, "csa_out", "nbcf", "d2"),
+    ("XMS2", "n", 800, 2, 40, 1, "d2", "nb2f", "ns2"),
     ("XSW2F", "n", 20, 0.15, 2, 1, "csa_out", "fast_p", "d2f"),
     ("XMS2F", "n", 480, 2, 24, 1, "d2f", "nb2f", "ns2f"),
     ("XHN", "n", 20, 0.15, 4, 1, "csa_out", "hold_p", "in"),
@@ -37,8 +38,9 @@ MOS = [
     ("XHCC", "n", 225, 10, 15, 3, "vss", "hc", "vss"),
     ("XHDN", "n", 25, 0.15, 5, 1, "in", "hold_d", "in"),
     ("XMF", "n", 4, 1, 1, 1, "vdd", "y", "x"),
-    ("XM3", "n", 33, 2, 5, 1, "y", "x", "vss"),
-    ("XMC2F", "n", 4, 1, 1, 1, "cr", "vnc", "n2"),  # XMC2 of fcs
+    ("XM3", "n", 31, 2, 5, 1, "y", "x", "vss"),
+    ("XMC1F", "n", 1, 0.5, 1, 1, "in", "vnc", "d1"),  # XMC1 of fcs
+    ("XMC2F", "n", 10, 0.5, 10, 1, "cr", "vnc", "n2"),  # XMC2 of fcs
     ("XCLX", "n", 1, 0.15, 1, 1, "x", "cd_p", "vss"),
     ("XCLY", "n", 1, 0.15, 1, 1, "y", "cd_p", "vss"),
     ("XMFP", "n", 10, 0.15, 2, 1, "vdd", "yp", "xp"),
@@ -47,18 +49,17 @@ MOS = [
     ("XENP", "n", 2, 0.15, 1, 1, "rbp", "cd_p", "vss"),
     ("XPX", "n", 1, 0.15, 1, 1, "x", "hd_p", "vss"),
     ("XPY", "n", 1, 0.15, 1, 1, "y", "hd_p", "vss"),
-    ("XI0IN1", "n", 0.5, 20, 1, 1, "in", "i0_core", "i0s1"),
-    ("XI0IN2", "n", 0.5, 20, 1, 1, "i0s1", "i0_core", "i0s2"),
-    ("XI0IN3", "n", 0.5, 20, 1, 1, "i0s2", "i0_core", "vss"),
-    ("XI0CR", "n", 0.42, 3.8, 1, 1, "cr", "i0_core", "vss"),
 ]
 
-# Matched rows: one M1 unit in the middle of its ten M2 units
-PAIRS = [
-    # kind, w, l, units each side, gate, source, M1 drain, M2 drain
-    ("n", 1, 8, 5, "x", "vss", "in", "n2"),
-    ("p", 1, 8, 5, "xp", "vdd", "p1", "cr"),
-]
+# Matched arrays, one string of slots a row: M the lone unit, U its ten copies, D a dummy
+# M1 and M1P sit in the middle of their M2 units. The I0 units are too long for one row, so
+# XI0IN sits in the middle of three rows, between two rows of five units on cr.
+MATCHED = {
+    # name: kind, w, l, gate, source, lone drain, copy drain, rows
+    "pair_n": ("n", 1, 8, "x", "vss", "d1", "n2", ["DUUUUUMUUUUUD"]),
+    "pair_p": ("p", 1, 8, "xp", "vdd", "p1", "p2", ["DUUUUUMUUUUUD"]),
+    "array_i0": ("n", 0.5, 20, "i0_core", "vss", "in", "cr", ["DUUUUUD", "DDDMDDD", "DUUUUUD"]),
+}
 
 # Wider strips between the hold switches' fingers, where in and csa_out alternate
 STRIP = {"XHN": 1.6, "XHP": 1.6}
@@ -85,11 +86,11 @@ MIM_FF = [("XCFF", 14.1, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
 # Rows on in, csa_out and cr gather at the top of the NMOS group and the bottom of the PMOS
 # group, on either side of the MIM array, which keeps those three tracks short.
 NMOS_ORDER = ["XMS1", "XSW1F", "XMS1F", "XMS2", "XMS2F", "XM3", "XMF", "XPY", "XPX", "XENP", "XSBP",
-              "XMFP", "XCLY", "XCLX", "XHCC", "XM4P", "XMN2C", "XSW2F", "XI0IN3", "XI0IN2", "XI0CR",
-              "XMC2F", "pair_n", "XI0IN1", "XHCN", "XHDN", "XHN"]
+              "XMFP", "XCLY", "XCLX", "XHCC", "XM4P", "XMN2C", "XSW2F", "XMC2F",
+              "pair_n", "XMC1F", "array_i0", "XHCN", "XHDN", "XHN"]
 PMOS_ORDER = ["XHP", "XHDP", "XHCP", "pair_p", "XMC2", "XMIN", "XMC1", "XM3P", "XSB", "XEN",
               "XCLXP", "XCLYP", "XPXP", "XPYP"]
-OWN_WELLS = [("XM4", "s4"), ("XMC1P", "p1")]
+OWN_WELLS = [("XM4", "s4"), ("XMC1P", "p1"), ("XMC2P", "p2")]
 
 PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f "
          "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b").split()
@@ -100,10 +101,10 @@ TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
 # in alone has its track on the east side, so that no other net's tap crosses it. The rows
 # below stand against the east side of their group, which keeps their in taps short.
 EAST = {"in"}
-EAST_ROWS = {"XMIN", "XHDN", "XHDP", "XHCN", "XHCP", "XI0IN1"}
+EAST_ROWS = {"XMIN", "XHDN", "XHDP", "XHCN", "XHCP", "XMC1F", "array_i0"}
 TRACK_SPACE = 0.9
-SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p1", "s4", "s4p", "rm", "rmp",
-            "rt", "rbp", "hc", "i0s1", "i0s2"]
+SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "d1", "n2", "p1", "p2", "s4", "s4p",
+            "rm", "rmp", "rt", "rbp", "hc"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
@@ -300,12 +301,15 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
 
 def device_rows(name):
     """Rows of one table device: list of (kind, wf, l, islands, gate)."""
-    if name.startswith("pair_"):
-        kind, w, l, side, gate, source, d1, d2 = PAIRS[0 if name == "pair_n" else 1]
-        unit = ([source, d2], [gate])
-        islands = [([source, source], [source])] + [unit] * side
-        islands += [([source, d1], [gate])] + [unit] * side + [([source, source], [source])]
-        return [(kind, w, l, islands, gate, SD)]
+    if name in MATCHED:
+        kind, w, l, gate, source, lone, copy, rows = MATCHED[name]
+        drains = {"M": lone, "U": copy}
+        result = []
+        for slots in rows:
+            islands = [([source, drains[slot]], [gate]) if slot in drains else ([source, source], [source])
+                       for slot in slots]
+            result.append((kind, w, l, islands, gate, SD))
+        return result
     entry = next(m for m in MOS if m[0] == name)
     _, kind, w, l, nf, rows, drain, gate, source = entry
     per_row = nf // rows
@@ -522,8 +526,8 @@ def mim_single(x0, y0, size, top_net, bottom_net):
 nets = []
 for entry in MOS:
     nets += [entry[6], entry[7], entry[8]]
-for pair in PAIRS:
-    nets += [pair[4], pair[5], pair[6], pair[7]]
+for entry in MATCHED.values():
+    nets += [entry[3], entry[4], entry[5], entry[6]]
 for entry in RES:
     nets += [entry[3], entry[4]]
 for entry in MIM_FF:
