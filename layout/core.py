@@ -61,8 +61,10 @@ MATCHED = {
     "array_i0": ("n", 0.5, 20, "i0_core", "vss", "in", "cr", ["DUUUUUD", "DDDMDDD", "DUUUUUD"]),
 }
 
-# Wider strips between the hold switches' fingers, where in and csa_out alternate
-STRIP = {"XHN": 1.6, "XHP": 1.6}
+# Grounded columns over the hold switches' gates, where in and csa_out fingers alternate. The
+# strips are just wide enough for a column's first metal beside theirs.
+STRIP = {"XHN": 0.8, "XHP": 0.8}
+SHIELD_ROWS = {"XHN", "XHP"}
 
 RES = [
     # name, w, l, net a, net b
@@ -184,7 +186,7 @@ def row_height(wf, levels):
     return 0.85 + 0.6 * (levels - 1), wf + 1.23
 
 
-def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
+def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD, shield_to=None):
     """Islands of fingers of one width and length, each island a list of strip nets and gate nets.
     Gates on the row's gate join a poly bar above; the others are dummies, tied below to the
     outer strip of their own net. Returns the right edge."""
@@ -195,7 +197,7 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
     for strip_nets, gate_nets in islands:
         left = x
         for i, net in enumerate(strip_nets):
-            width = SD_END if i in (0, len(strip_nets) - 1) else sd
+            width = SD_END if i in (0, len(strip_nets) - 1) and shield_to is None else sd
             strips.append((x, x + width, net))
             x += width
             if i < len(gate_nets):
@@ -296,6 +298,16 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD):
             rect("li", x0 - 1.0, bar_y0, centres[-1] + 0.085, bar_y1)
             mcon(x0 - 0.9, bar_y)
             line(gate, bar_y, x0 - 0.8)
+
+    # Shield each finger from its neighbours with a grounded column over the gate, tied to the tap strip
+    # below. Without it the in and csa_out fingers of the hold switch add about 1.7 fF to Cf each.
+    if shield_to is not None:
+        for gx, _, _ in main:
+            cx = gx + l / 2
+            rect("li", cx - 0.085, shield_to - 0.4, cx + 0.085, y0 + wf + 0.08)
+            rect("met1", cx - 0.145, y0 - 0.31, cx + 0.145, y0 + wf + 0.69)
+            for cy in steps(y0 - 0.2, y0 + wf - 0.1, 0.5, 0.17):
+                square("mcon", cx, cy, 0.17)
     return right
 
 
@@ -366,7 +378,8 @@ def group(names, kind, tie, x0, y0):
         below, above = row_height(wf, levels)
         y += below
         x_row = x0 + width - row_width(islands, l, sd) if name in EAST_ROWS else x0
-        mos_row(x_row, y, rkind, wf, l, islands, gate, sd)
+        shield_to = y - below - 0.3 if name in SHIELD_ROWS else None
+        mos_row(x_row, y, rkind, wf, l, islands, gate, sd, shield_to)
         y += above + 0.3
         placed.append(y)
         if index_row < len(rows) - 1:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import enc, inl, pulse, settle
+from measure import coupling, enc, inl, pulse, settle
 from measure.waveform import MeasureError, read_wrdata
 
 ELECTRON_FC = 1.602176634e-4
@@ -292,6 +292,16 @@ def undershoot_bench(folder):
     report("undershoot_pct", settle.worst(figures))
 
 
+# Extracted coupling of the drawn core, which adds to Cf and C2
+def coupling_bench(folder):
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        raise MeasureError("SIGNOFF_NETLIST is not set")
+    print(f"reading the core from {path}")
+    report("in_csa_out_ff", 1e15 * coupling.between(path, "core", "in", "csa_out"))
+    report("cr_csa_out_ff", 1e15 * coupling.between(path, "core", "cr", "csa_out"))
+
+
 BENCHES = {
     "function": function_bench,
     "pulse": pulse_bench,
@@ -301,6 +311,7 @@ BENCHES = {
     "wakeup": wakeup_bench,
     "inl": inl_bench,
     "noise": noise_bench,
+    "coupling": coupling_bench,
 }
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import enc, inl, pulse, settle
+from measure import coupling, enc, inl, pulse, settle
 from measure.waveform import MeasureError, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -175,3 +175,60 @@ def test_garbled_file_fails(tmp_path):
 def test_wrong_column_count_fails():
     with pytest.raises(MeasureError, match="columns"):
         read_wrdata(CASES / "two_probes.dat", ["v"])
+
+
+# extracted coupling
+EXTRACTED = """* core, extracted
+.subckt core vdd vss in csa_out cr
+X0 csa_out hold_p in vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+Cw0 in csa_out 2.0e-15
+Cw1 csa_out in 0.5f
+Cw2 cr csa_out 20f
+Cw3 in
++ vss 100f
+.ends core
+.subckt other in csa_out
+C0 in csa_out 7p
+.ends other
+"""
+
+
+def write_netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_coupling_adds_both_orders_in_its_own_cell(tmp_path):
+    path = write_netlist(tmp_path, EXTRACTED)
+    assert coupling.between(path, "core", "in", "csa_out") == pytest.approx(2.5e-15)
+    assert coupling.between(path, "core", "csa_out", "cr") == pytest.approx(20e-15)
+
+
+def test_coupling_reads_continued_lines(tmp_path):
+    path = write_netlist(tmp_path, EXTRACTED)
+    assert coupling.between(path, "core", "vss", "in") == pytest.approx(100e-15)
+
+
+def test_coupling_without_a_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such netlist"):
+        coupling.between(tmp_path / "absent.spice", "core", "in", "csa_out")
+
+
+def test_coupling_to_an_absent_net_fails(tmp_path):
+    path = write_netlist(tmp_path, EXTRACTED)
+    with pytest.raises(MeasureError, match="no net hc"):
+        coupling.between(path, "core", "in", "hc")
+
+
+def test_coupling_of_a_schematic_fails(tmp_path):
+    schematic = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith(("C", "+")))
+    path = write_netlist(tmp_path, schematic)
+    with pytest.raises(MeasureError, match="not an extracted netlist"):
+        coupling.between(path, "core", "in", "csa_out")
+
+
+def test_garbled_capacitance_fails(tmp_path):
+    path = write_netlist(tmp_path, EXTRACTED.replace("0.5f", "half"))
+    with pytest.raises(MeasureError, match="not a capacitance"):
+        coupling.between(path, "core", "in", "csa_out")
