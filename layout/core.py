@@ -357,10 +357,10 @@ def tap_column(x0, y0, y1, kind):
         square("licon", x0 + 0.25, cy, 0.17)
 
 
-def row_width(islands, l, sd):
+def row_width(islands, l, sd, end=SD_END):
     total = 0.0
     for strip_nets, gate_nets in islands:
-        total += 2 * SD_END + (len(strip_nets) - 2) * sd + len(gate_nets) * l + 0.9
+        total += 2 * end + (len(strip_nets) - 2) * sd + len(gate_nets) * l + 0.9
     return total - 0.9
 
 
@@ -368,7 +368,7 @@ def group(names, kind, tie, x0, y0):
     """Rows stacked with tap strips between them inside a tap ring. Returns the top edge."""
     rows = [(name, r) for name in names for r in device_rows(name)]
     print(f"group {tie}: {len(rows)} rows")
-    width = max(row_width(r[3], r[2], r[5]) for _, r in rows)
+    width = max(row_width(r[3], r[2], r[5], r[5] if name in SHIELD_ROWS else SD_END) for name, r in rows)
     y = y0 + 0.5 + 0.3
     placed = []
     for index_row, (name, (rkind, wf, l, islands, gate, sd)) in enumerate(rows):
@@ -377,8 +377,8 @@ def group(names, kind, tie, x0, y0):
         levels = max(1, drains + (1 if drains > 1 else 0))
         below, above = row_height(wf, levels)
         y += below
-        x_row = x0 + width - row_width(islands, l, sd) if name in EAST_ROWS else x0
-        shield_to = y - below - 0.3 if name in SHIELD_ROWS else None
+        shield_to, end = (y - below - 0.3, sd) if name in SHIELD_ROWS else (None, SD_END)
+        x_row = x0 + width - row_width(islands, l, sd, end) if name in EAST_ROWS else x0
         mos_row(x_row, y, rkind, wf, l, islands, gate, sd, shield_to)
         y += above + 0.3
         placed.append(y)
