@@ -76,9 +76,16 @@ sample, ENC 248.4 e at tt with the trimmed codes, and INL 4.07 % at ss_cold with
 code (missed, in `signoff/pending`). In the same run `signoff/core.toml` passed DRC and
 extraction and stood open on LVS and core_enc.
 
-The drawn core (`make layout`, `layout/core.py`) has zero DRC errors in KLayout and Magic and
-matched the netlist of commit 641e0e6 in LVS. It has not been redrawn for the repaired netlist,
-so LVS fails on the present one and the channel is still simulated on the schematic.
+The drawn core (`make layout`, `layout/core.py`) follows the repaired netlist. Its 93 devices
+and 28 ports match the schematic in LVS, KLayout and Magic find no DRC error, and the cell is
+243.7 by 678.7 um (`signoff run signoff/core.toml --only drc,lvs,pex`). Both configurations now
+simulate the core from its Magic extraction. The hold switches carry grounded columns over their
+gates, which keep their `in` and `csa_out` fingers apart. The coupling bench of signoff/core.toml
+reads 2.2 fF from `in` to `csa_out` in the extraction, against 20.5 fF from `cr` to `csa_out` over
+the ten C2 units, so the wiring moves the pole-zero ratio by about 0.2 %. With the extracted core
+and the trimmed codes, core_enc is 258.9 e at tt, 255.5 e at ss_cold and 285.3 e at ff_hot, each
+from one `signoff sim signoff/core.toml noise --corner CORNER --samples 0` run. A whole
+`signoff run` of either configuration has not been made on this layout.
 
 ## Quick start
 
@@ -151,5 +158,5 @@ with comdir set to match, and a 52 Mohm resistor through 1 nF for the detector's
 capacitor starts at the awake level of `in`, which the runner takes from a first operating-point
 pass. Charge enters through a 100 fF test capacitor driven with 10 ns edges, and `out` drives 5 pF.
 The channel is simulated with junction areas on every device. The core is drawn, so its schematic
-carries no estimated wire loads any more; signoff/core.toml simulates the core from its Magic
-extraction, and the other blocks still carry their estimated loads.
+carries no estimated wire loads. Both configurations simulate the core from its Magic extraction,
+and the other blocks still carry their estimated loads.
