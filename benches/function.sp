@@ -1,7 +1,7 @@
 function: charge gain of the whole channel after wake-up
 .include benches/harness.spice
 .include benches/sequencer.spice
-.param charge=10000 inject=22u
+.param charge=10000 inject=22u tau=3 iadj=8
 .csparam charge={charge} inject={inject} half={vdd/2}
 
 * Supply, clock, reset and power-down request
@@ -13,13 +13,15 @@ Vpd pd_a 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 
 * Channel at +1 nA on the pull half
 Xlogic clk_a rst_a pd_a en hold fast boost ready wakeup_logic
-Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj=8 tau=3 step={charge*1.602176634e-19/100f} tstart={inject}
+Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj={iadj} tau={tau} step={charge*1.602176634e-19/100f} tstart={inject}
 .ic v(xbench.xdetector.shot)={vawake}
 
 .control
 save in out ready
 tran 5n 42u
 meas tran ready_s when v(ready)=$&half rise=1
+let draw = @m.xbench.xchannel.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]
+echo "mismatch draw: $&draw"
 echo "ready_s = $&ready_s"
 echo "inject_s = $&inject"
 echo "charge_e = $&charge"

@@ -1,6 +1,7 @@
 power: supply current asleep and awake, the bench reference's two legs included
 .include benches/harness.spice
 .include benches/sequencer.spice
+.param tau=3 iadj=8
 .csparam half={vdd/2}
 
 * Supply, clock, reset and power-down request
@@ -11,13 +12,15 @@ Vpd pd_a 0 pwl(0 {vdd} 12u {vdd} 12.01u 0)
 
 * Channel at +1 nA on the pull half
 Xlogic clk_a rst_a pd_a en hold fast boost ready wakeup_logic
-Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj=8 tau=3
+Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj={iadj} tau={tau}
 .ic v(xbench.xdetector.shot)={vawake}
 
 .control
 save vdd#branch ready @i.xbench.xreference.idiode[current]
 tran 5n 42u
 meas tran ready_s when v(ready)=$&half rise=1
+let draw = @m.xbench.xchannel.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]
+echo "mismatch draw: $&draw"
 echo "ready_s = $&ready_s"
 meas tran sleep_a avg vdd#branch from=4u to=12u
 meas tran awake_a avg vdd#branch from=32u to=42u

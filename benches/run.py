@@ -3,6 +3,10 @@
 # ngspice can run only one analysis in a deck that holds d_cosim, so for a deck that includes the
 # sequencer the awake level of `in`, which the detector's shot-noise capacitor must start from, is
 # found in a first run with the sequencer replaced by static awake controls.
+# For the same reason such a deck cannot run the production trim itself. The trim bench runs it in a
+# deck of its own and leaves the codes in its run folder, and a later bench of the same command reads
+# them there with --codes. Both decks draw the same mismatch sample from the header's seed, and the
+# runner checks that they did.
 
 import argparse
 import os
@@ -28,8 +32,12 @@ FATAL = [
     "Transient op finished",
     "Error:",
     "ERROR",
+    "trim error:",
 ]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TRIM_INCLUDE = ".include benches/trim.inc"
+CODES_FILE = "trim_codes.txt"
+CODE_NAMES = ("tau_code", "iadj_code_pos", "iadj_code_neg")
 
 
 class BenchError(RuntimeError):
@@ -91,6 +99,33 @@ def set_parameters(lines, settings):
     return lines
 
 
+def trimmed_codes(log, name):
+    """The three codes that benches/trim.inc printed into a log; a missing line fails the bench."""
+    codes = {}
+    for code in CODE_NAMES:
+        match = re.search(rf"^{code} = (\d+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise BenchError(f"{name}.log: the trim printed no {code}")
+        codes[code] = int(match.group(1))
+    return codes
+
+
+def mismatch_draws(log):
+    return set(re.findall(r"^mismatch draw: (.+)$", log, re.MULTILINE))
+
+
+def read_codes(folder, sign):
+    """Codes of the trim bench run earlier in this folder, for the leakage sign pos or neg."""
+    path = folder / CODES_FILE
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; run python3 benches/run.py trim first in the same command")
+    values = dict(line.split(" = ", 1) for line in path.read_text().splitlines() if " = " in line)
+    for code in CODE_NAMES + ("mismatch_draw",):
+        if code not in values:
+            raise BenchError(f"{path.name} holds no {code}")
+    return int(values["tau_code"]), int(values[f"iadj_code_{sign}"]), values["mismatch_draw"]
+
+
 def operating_levels(folder, name, preamble, body, controls, settings):
     """v(in) and v(out) at the operating point with static controls from benches/CONTROLS.spice."""
     static = [line.replace("benches/sequencer.spice", f"benches/{controls}.spice") for line in body]
@@ -106,11 +141,23 @@ def operating_levels(folder, name, preamble, body, controls, settings):
     return levels
 
 
-def main(bench, tag="", settings=()):
+def fcs_prefix(netlist):
+    """ngspice's prefix for a net inside the core's fcs instance, on the schematic or the flat extracted core."""
+    text = Path(netlist).read_text(errors="replace")
+    if re.search(r"^\.subckt\s+fcs\s", text, re.MULTILINE | re.IGNORECASE):
+        return "xbench.xchannel.xcore.xfcs."
+    if re.search(r"\bxfcs_\w", text, re.IGNORECASE):
+        return "xbench.xchannel.xcore.xfcs_"
+    raise BenchError(f"{netlist}: neither an fcs subckt nor flat xfcs_ nets")
+
+
+def main(bench, tag="", settings=(), codes=""):
     """Run benches/BENCH.sp, after an awake operating-point pass where it includes the sequencer.
 
     TAG replaces $TAG in the deck (to name its output files), and each NAME=VALUE of settings
-    replaces that parameter's value (prefixed awake:, in the awake pass alone).
+    replaces that parameter's value (prefixed awake:, in the awake pass alone). CODES (pos or neg)
+    sets tau and iadj to the trim bench's codes for that leakage sign. $FCS/ in the deck names the
+    nets inside the core's fcs instance.
     """
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -118,20 +165,41 @@ def main(bench, tag="", settings=()):
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
     text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$TAG", tag)
+    if "$FCS/" in text:
+        text = text.replace("$FCS/", fcs_prefix(netlist))
     title, body, control = split_deck(text)
+    name = f"{bench}_{tag}" if tag else bench
+    suffix = f"_{tag}" if tag else ""
+    draw = None
+    if codes:
+        tau, iadj, draw = read_codes(folder, codes)
+        settings = list(settings) + [f"tau={tau}", f"iadj={iadj}"]
+        print(f"tau_code{suffix} = {tau}")
+        print(f"iadj_code{suffix} = {iadj}")
     awake_settings = [setting[len("awake:"):] for setting in settings if setting.startswith("awake:")]
     body = set_parameters(body, [setting for setting in settings if not setting.startswith("awake:")])
-    name = f"{bench}_{tag}" if tag else bench
     temperature = float(environment("SIGNOFF_TEMP"))
     preamble = [title, f".include {header}", f".include {netlist}", f".param corner_temp={temperature:g}"]
 
     if not any(line.strip().lower() == ".include benches/sequencer.spice" for line in body):
-        run_ngspice(folder, name, preamble + body + control)
+        trimmed = any(line.strip().lower() == TRIM_INCLUDE for line in control)
+        if bench == "trim":
+            (folder / CODES_FILE).unlink(missing_ok=True)
+        log = run_ngspice(folder, name, preamble + body + control)
+        if trimmed:
+            found = trimmed_codes(log, name)
+            for code, value in found.items():
+                print(f"{code} = {value}")
+            draws = mismatch_draws(log)
+            if len(draws) != 1:
+                raise BenchError(f"{name}.log: {len(draws)} different mismatch draws in the trim steps")
+            if bench == "trim":
+                lines = [f"{code} = {value}" for code, value in found.items()] + [f"mismatch_draw = {draws.pop()}"]
+                (folder / CODES_FILE).write_text("\n".join(lines) + "\n")
         return 0
 
     # Find the awake level, and where a deck asks for it the long-sleep level, with static controls
     levels = operating_levels(folder, f"{name}_awake", preamble, body, "awake", awake_settings)
-    suffix = f"_{tag}" if tag else ""
     lines = [f"awake_in{suffix}_v = {levels['in']:.9g}", f"awake_out{suffix}_v = {levels['out']:.9g}"]
     parameters = [f".param vawake={levels['in']:.9g}"]
     if any("{vsleep}" in line for line in body):
@@ -152,7 +220,9 @@ def main(bench, tag="", settings=()):
             wake_body += text.replace("$ROOT", str(ROOT)).splitlines()
         else:
             wake_body.append(line)
-    run_ngspice(folder, name, preamble + parameters + wake_body + control)
+    log = run_ngspice(folder, name, preamble + parameters + wake_body + control)
+    if draw is not None and mismatch_draws(log) != {draw}:
+        raise BenchError(f"{name}.log: mismatch draw {sorted(mismatch_draws(log))} differs from the trim's {draw}")
     return 0
 
 
@@ -160,10 +230,12 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="python3 benches/run.py")
     parser.add_argument("bench")
     parser.add_argument("--tag", default="")
+    parser.add_argument("--codes", choices=("pos", "neg"), default="",
+                        help="run at the codes of the trim bench for this leakage sign")
     parser.add_argument("settings", nargs="*", metavar="NAME=VALUE")
     arguments = parser.parse_intermixed_args()
     try:
-        status = main(arguments.bench, arguments.tag, arguments.settings)
+        status = main(arguments.bench, arguments.tag, arguments.settings, arguments.codes)
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         label = f"{arguments.bench}_{arguments.tag}" if arguments.tag else arguments.bench
         print(f"cpu_{label}_s = {used.ru_utime + used.ru_stime:.1f}")

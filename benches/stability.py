@@ -6,6 +6,8 @@
 # ngspice solves the operating point again before each AC run, and that needs gmin stepping here,
 # so each control state is solved once on its own (a failed solve stops the bench early) and its
 # AC runs start from it as nodesets.
+# The channel runs at the production trim's codes, from a trim deck run first in the same folder:
+# tau_code throughout, and the Iadj code of the leakage sign that comdir serves.
 
 import re
 import resource
@@ -16,12 +18,14 @@ import numpy as np
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import run  # noqa: E402
 from run import SPICEINIT, BenchError, environment, run_ngspice  # noqa: E402
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
 EXTRA_FATAL = ["aborted", "iteration limit", "Timestep too small", "singular matrix"]
 SWEEP = "dec 100 1 10g"
 CDETS = ("5p", "20p", "30p")
+GROUPS = {"csa": "csa", "fcs": "fcs", "fol": "fcs", "folp": "fcs", "buf": "buffer"}
 
 # Top-level nets of the bench instance
 TOP_NODES = {"xbench": ["vdd", "en", "hold", "fast", "boost", "in", "out"]}
@@ -246,7 +250,7 @@ def cut_gates(netlist, loop, subckt, port_name, path):
 
 
 def make_breaks(netlist):
-    """Cut the CSA, FCS, integrator and buffer loops; returns the loop names in order."""
+    """Cut the CSA, FCS, follower, integrator and buffer loops; returns the loop names in order."""
     for name in ("harness", "core", "shaper", "buffer", "ota"):
         if name not in netlist.subckts:
             raise BenchError(f"subckt {name} not found in the netlist")
@@ -256,13 +260,19 @@ def make_breaks(netlist):
     cut_gates(netlist, "csa", "core", "in", core_path)
     cut_gates(netlist, "fcs", "core", "csa_out", core_path)
 
+    # Cut each FCS follower loop at the follower's gate
+    # On the core's ports y and yp the followers XMF and XMFP hold the only gates, in the schematic
+    # and in the flat extracted core alike.
+    cut_gates(netlist, "fol", "core", "y", core_path)
+    cut_gates(netlist, "folp", "core", "yp", core_path)
+
     # Cut each integrator at its OTA output
     shaper_path = (("xbench", "harness"),) + netlist.single_path("shaper")
     output = netlist.subckts["ota"].ports.index(port(netlist, "ota", "out"))
     otas = [index for index, _, _, model in netlist.children("shaper") if model == "ota"]
     if len(otas) != 4:
         raise BenchError(f"shaper break: {len(otas)} ota instances directly in shaper, expected 4")
-    loops = ["csa", "fcs"]
+    loops = ["csa", "fcs", "fol", "folp"]
     for number, index in enumerate(otas, 1):
         netlist.cut(f"int{number}", shaper_path, "shaper", index, 1 + output, "drive")
         loops.append(f"int{number}")
@@ -308,45 +318,55 @@ def read_wrdata(path, count):
     return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
 
 
-def cases():
-    """Control states, each with the loops measured at it: (label, loop, cdet)."""
+def cases(iadj_pos, iadj_neg):
+    """Control states, each with the loops measured at it: (label, loop, cdet, figure).
+
+    Each state runs the FCS reset loop and the follower loop of the half that comdir selects. The
+    other half's follower is clamped off and has no loop gain.
+    """
     states = []
-    states.append(({"hold": 0, "fast": 0, "boost": 0, "comdir": 0, "ileak": "1n"},
-                   [(f"csa hold=0 fast=0 cdet={c}", "csa", c) for c in CDETS]
-                   + [("fcs comdir=0 ileak=1n boost=0", "fcs", "20p")]
-                   + [(f"shaper int={k}", f"int{k}", "20p") for k in range(1, 5)]
-                   + [("buffer cload=5p", "buf", "20p")]))
     for comdir, sign in ((0, ""), (1, "-")):
+        half = ("pull", "fol") if comdir == 0 else ("push", "folp")
         for ileak in ("1n", "0.1n"):
             for boost in (0, 1):
+                state = {"hold": 0, "fast": 0, "boost": boost, "comdir": comdir, "ileak": sign + ileak,
+                         "iadj": iadj_neg if comdir else iadj_pos}
+                where = f"comdir={comdir} ileak={sign}{ileak} boost={boost}"
+                measurements = [(f"fcs {where}", "fcs", "20p", f"fcs_{half[0]}"),
+                                (f"follower {where}", half[1], "20p", f"follower_{half[0]}")]
+                if (ileak, boost) == ("1n", 0):
+                    measurements = [(f"csa hold=0 fast=0 comdir={comdir} cdet={c}", "csa", c, f"csa_{half[0]}")
+                                    for c in CDETS] + measurements
                 if (comdir, ileak, boost) == (0, "1n", 0):
-                    continue
-                states.append(({"hold": 0, "fast": 0, "boost": boost, "comdir": comdir, "ileak": sign + ileak},
-                               [(f"fcs comdir={comdir} ileak={sign}{ileak} boost={boost}", "fcs", "20p")]))
+                    measurements += [(f"shaper int={k}", f"int{k}", "20p", f"int{k}") for k in range(1, 5)]
+                    measurements += [("buffer cload=5p", "buf", "20p", "buf")]
+                states.append((state, measurements))
     for fast in (0, 1):
-        states.append(({"hold": 1, "fast": fast, "boost": 0, "comdir": 0, "ileak": "1n"},
-                       [(f"csa hold=1 fast={fast} cdet={c}", "csa", c) for c in CDETS]))
+        states.append(({"hold": 1, "fast": fast, "boost": 0, "comdir": 0, "ileak": "1n", "iadj": iadj_pos},
+                       [(f"csa hold=1 fast={fast} comdir=0 cdet={c}", "csa", c, "csa_hold") for c in CDETS]))
     return states
 
 
-def preamble(header, cells):
+def preamble(header, cells, tau):
     return ["stability: loop gains of the channel", f".include {header}", f".include {cells}",
             ".csparam supply={vdd}", ".option itl1=1000", "",
             "* Awake channel with static controls",
             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhold hold 0 0", "Vfast fast 0 0", "Vboost boost 0 0",
-            "Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj=8 tau=3 cdet=20p"]
+            f"Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj=8 tau={tau} cdet=20p"]
 
 
 def set_state(state):
     lines = [f"alter v{name} dc={'$&supply' if state[name] else 0}" for name in ("hold", "fast", "boost")]
     lines.append(f"alter v.xbench.vcomdir dc={'$&supply' if state['comdir'] else 0}")
     lines.append(f"alter i.xbench.xdetector.ileak dc={state['ileak']}")
+    for bit in range(4):
+        lines.append(f"alter v.xbench.viadj{bit} dc={'$&supply' if state['iadj'] >> bit & 1 else 0}")
     return lines
 
 
-def operating_point(header, cells, state, number):
+def operating_point(header, cells, tau, state, number):
     """A deck that prints every node of one state's operating point."""
-    return preamble(header, cells) + [".control"] + set_state(state) + [
+    return preamble(header, cells, tau) + [".control"] + set_state(state) + [
         "op", f"print all > stab_op_{number}.txt", ".endc"]
 
 
@@ -362,11 +382,11 @@ def nodesets(path):
     return lines
 
 
-def ac_deck(header, cells, netlist, state, measurements, seeds, runs):
+def ac_deck(header, cells, tau, netlist, state, measurements, seeds, runs):
     """One state's deck: each loop's voltage and current injections after the nodesets."""
-    lines = preamble(header, cells) + seeds + [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines = preamble(header, cells, tau) + seeds + [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += set_state(state)
-    for label, loop, cdet in measurements:
+    for label, loop, cdet, figure in measurements:
         added = netlist.added[loop]
         stem = f"stab_{len(runs):02d}"
         lines += ["", f"* Inject into the {loop} loop",
@@ -376,7 +396,7 @@ def ac_deck(header, cells, netlist, state, measurements, seeds, runs):
                   f"alter {added['source']} acmag=0", f"alter {added['current']} acmag=1", f"ac {SWEEP}",
                   f"wrdata {stem}_i.dat {added['source']}#branch", "destroy all",
                   f"alter {added['current']} acmag=0"]
-        runs.append((label, loop, stem))
+        runs.append((label, loop, stem, figure))
     return lines + [".endc"]
 
 
@@ -403,6 +423,11 @@ def main():
     for old in folder.glob("stab_*.dat"):
         old.unlink()
 
+    # Trim the channel as production would
+    run.main("trim")
+    tau, iadj_pos, _ = run.read_codes(folder, "pos")
+    _, iadj_neg, _ = run.read_codes(folder, "neg")
+
     # Break every loop in one copy of the cells and the harness, so that every run sees the same circuit
     netlist = Netlist(logical_lines(cells), logical_lines(ROOT / "benches" / "harness.spice"))
     loops = make_breaks(netlist)
@@ -414,18 +439,18 @@ def main():
               f"load {added['load']}, drive {added['drive']}")
 
     # Solve every state, then run its injections from its own operating point
-    states = cases()
+    states = cases(iadj_pos, iadj_neg)
     for old in folder.glob("stab_op_*.txt"):
         old.unlink()
     runs = []
     for number, (state, measurements) in enumerate(states):
-        simulate(folder, f"stability_op_{number}", operating_point(header, broken, state, number))
+        simulate(folder, f"stability_op_{number}", operating_point(header, broken, tau, state, number))
         seeds = nodesets(folder / f"stab_op_{number}.txt")
-        simulate(folder, f"stability_{number}", ac_deck(header, broken, netlist, state, measurements, seeds, runs))
+        simulate(folder, f"stability_{number}", ac_deck(header, broken, tau, netlist, state, measurements, seeds, runs))
 
     # Reduce each loop to its worst crossing
-    worst = {}
-    for label, loop, stem in runs:
+    worst, loop_worst = {}, {}
+    for label, loop, stem, figure in runs:
         frequency, (v_drive, v_load) = read_wrdata(folder / f"{stem}_v.dat", 2)
         frequency_i, (i_branch,) = read_wrdata(folder / f"{stem}_i.dat", 1)
         if len(frequency) != len(frequency_i) or not np.allclose(frequency, frequency_i):
@@ -439,9 +464,13 @@ def main():
         at, margin = min(crossings, key=lambda crossing: crossing[1])
         extra = f" ({len(crossings)} crossings)" if len(crossings) > 1 else ""
         print(f"case {label}: {margin:.1f} deg at {engineering(at)}{extra}")
-        group = "shaper" if loop.startswith("int") else {"buf": "buffer"}.get(loop, loop)
+        group = "shaper" if loop.startswith("int") else GROUPS[loop]
         worst[group] = min(worst.get(group, np.inf), margin)
+        loop_worst[figure] = min(loop_worst.get(figure, np.inf), margin)
 
+    # Print each loop's worst margin, then each block's
+    for figure, margin in loop_worst.items():
+        print(f"{figure}_pm_deg = {margin:.2f}")
     for group in ("csa", "fcs", "shaper", "buffer"):
         print(f"{group}_pm_deg = {worst[group]:.2f}")
     return 0

@@ -1,7 +1,7 @@
 startup: cold start from a supply ramp to a settled baseline
 .include benches/harness.spice
 .include benches/sequencer.spice
-.param supply_start=0
+.param supply_start=0 tau=3 iadj=8
 .csparam half={vdd/2}
 
 * Supply ramp, clock, power-on reset and a standing wake request
@@ -16,7 +16,7 @@ Vpd pd_a 0 0
 
 * Channel at +1 nA on the pull half
 Xlogic clk_a rst_a pd_a en hold fast boost ready wakeup_logic
-Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj=8 tau=3
+Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj={iadj} tau={tau}
 .ic v(xbench.xdetector.shot)={vawake}
 
 .control
@@ -24,6 +24,8 @@ save in out ready hold xbench.xdetector.shot
 tran 5n 102u
 echo "release_s = 0"
 meas tran ready_s when v(ready)=$&half rise=1
+let draw = @m.xbench.xchannel.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]
+echo "mismatch draw: $&draw"
 meas tran hold_open_s when v(hold)=$&half fall=1
 echo "ready_s = $&ready_s"
 echo "hold_open_s = $&hold_open_s"

@@ -1,7 +1,7 @@
 wakeup: power-down release to a settled baseline, from a long sleep
 .include benches/harness.spice
 .include benches/sequencer.spice
-.param ileak=1n comdir=0
+.param ileak=1n comdir=0 tau=3 iadj=8
 .csparam half={vdd/2}
 
 * Supply, clock, reset and power-down request
@@ -16,7 +16,7 @@ Vpd pd_a 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 * The trace runs 45 us past release, beyond the 40 us limit, so a baseline that never settles
 * reads above it.
 Xlogic clk_a rst_a pd_a en hold fast boost ready wakeup_logic
-Xbench vdd en hold fast boost in out harness ileak={ileak} comdir={comdir} iadj=8 tau=3
+Xbench vdd en hold fast boost in out harness ileak={ileak} comdir={comdir} iadj={iadj} tau={tau}
 .ic v(xbench.xdetector.shot)={vawake} v(in)={vsleep}
 
 .control
@@ -26,6 +26,8 @@ save @m.xbench.xchannel.xcore.xfcs.xi0in.msky130_fd_pr__nfet_01v8[id] @m.xbench.
 tran 5n 47u
 echo "release_s = 2.01e-6"
 meas tran ready_s when v(ready)=$&half rise=1
+let draw = @m.xbench.xchannel.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]
+echo "mismatch draw: $&draw"
 meas tran hold_open_s when v(hold)=$&half fall=1
 echo "ready_s = $&ready_s"
 echo "hold_open_s = $&hold_open_s"
