@@ -71,6 +71,11 @@ XMPFB1 xp iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 p
 XSPFB9 xp bst_p qp9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ 180 nA more for the boosted loop
 
+* push follower loop load
+* XCFFP also couples xp back into yp, against XM3P, which puts a right-half-plane zero at gm3/CFF.
+* Without more capacitance on yp the loop through XMFP crossed near that zero, at 33 to 45 deg.
+XCYP yp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, moves the crossover well below the zero
+
 * cascode gates
 * Take both gates from 1 uA diodes at a fixed density, so that the M1 and M2 drains sit about 0.3 V
 * inside each rail, below V* and vref on the pull half and above them on the push half at every corner.

@@ -150,6 +150,10 @@ Every bench drives the channel through the bench detector: 20 pF, a leakage sour
 with comdir set to match, and a 52 Mohm resistor through 1 nF for the detector's shot noise. Its
 capacitor starts at the awake level of `in`, which the runner takes from a first operating-point
 pass. Charge enters through a 100 fF test capacitor driven with 10 ns edges, and `out` drives 5 pF.
+Every bench whose figure depends on the tau or Iadj code first runs the production trim on the
+same mismatch sample. The tau code is bisected for a 1.5 us peak at 27 C, as a tester would set
+it, and the Iadj code is searched at the operating temperature for each leakage sign, for the
+fastest reset whose tau_f still reaches 20 us. Each bench prints the codes it ran at.
 The channel is simulated with junction areas on every device. The core is drawn, so its schematic
 carries no estimated wire loads any more; signoff/core.toml simulates the core from its Magic
 extraction, and the other blocks still carry their estimated loads.
