@@ -347,26 +347,24 @@ def cases(iadj_pos, iadj_neg):
     return states
 
 
-def preamble(header, cells, tau):
+def preamble(header, cells, tau, iadj):
     return ["stability: loop gains of the channel", f".include {header}", f".include {cells}",
             ".csparam supply={vdd}", ".option itl1=1000", "",
             "* Awake channel with static controls",
             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}", "Vhold hold 0 0", "Vfast fast 0 0", "Vboost boost 0 0",
-            f"Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj=8 tau={tau} cdet=20p"]
+            f"Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj={iadj} tau={tau} cdet=20p"]
 
 
 def set_state(state):
     lines = [f"alter v{name} dc={'$&supply' if state[name] else 0}" for name in ("hold", "fast", "boost")]
     lines.append(f"alter v.xbench.vcomdir dc={'$&supply' if state['comdir'] else 0}")
     lines.append(f"alter i.xbench.xdetector.ileak dc={state['ileak']}")
-    for bit in range(4):
-        lines.append(f"alter v.xbench.viadj{bit} dc={'$&supply' if state['iadj'] >> bit & 1 else 0}")
     return lines
 
 
 def operating_point(header, cells, tau, state, number):
     """A deck that prints every node of one state's operating point."""
-    return preamble(header, cells, tau) + [".control"] + set_state(state) + [
+    return preamble(header, cells, tau, state["iadj"]) + [".control"] + set_state(state) + [
         "op", f"print all > stab_op_{number}.txt", ".endc"]
 
 
@@ -384,7 +382,7 @@ def nodesets(path):
 
 def ac_deck(header, cells, tau, netlist, state, measurements, seeds, runs):
     """One state's deck: each loop's voltage and current injections after the nodesets."""
-    lines = preamble(header, cells, tau) + seeds + [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines = preamble(header, cells, tau, state["iadj"]) + seeds + [".control", "set wr_singlescale", "set wr_vecnames"]
     lines += set_state(state)
     for label, loop, cdet, figure in measurements:
         added = netlist.added[loop]
