@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := function noise pulse inl undershoot wakeup power startup stability
 CORNER ?= tt
 
-.PHONY: all deps rtl layout plot pytest signoff pending sim test dr7 clean
+.PHONY: all deps rtl layout extract plot pytest signoff pending sim test dr7 clean
 
 all: rtl
 
@@ -31,6 +31,13 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py $@
 
+# Extract the core and merge its fingers for simulation
+extract: build/extracted/core_fingers.spice
+
+build/extracted/core_fingers.spice: build/layout/core.gds layout/fingers.py analog/core.spice analog/csa.spice analog/fcs.spice
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/fingers.py analog/core.spice build/extracted/core.spice $@
+
 # Draw the picture of the core
 plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/layout_core.png
@@ -40,7 +47,7 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Run sign-off on every configuration
-signoff: deps rtl layout
+signoff: deps rtl layout extract
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

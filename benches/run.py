@@ -141,6 +141,9 @@ def operating_levels(folder, name, preamble, body, controls, settings):
     return levels
 
 
+DEVICE_PROBES = re.compile(r"^\* device probes\n.*?^\* end of device probes\n", re.MULTILINE | re.DOTALL)
+
+
 def fcs_prefix(netlist):
     """ngspice's prefix for a net inside the core's fcs instance, on the schematic or the flat extracted core."""
     text = Path(netlist).read_text(errors="replace")
@@ -166,7 +169,14 @@ def main(bench, tag="", settings=(), codes=""):
 
     text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$TAG", tag)
     if "$FCS/" in text:
-        text = text.replace("$FCS/", fcs_prefix(netlist))
+        prefix = fcs_prefix(netlist)
+        text = text.replace("$FCS/", prefix)
+
+        # Drop device probes on the extracted core, whose devices lose their schematic names
+        if prefix.endswith("_") and DEVICE_PROBES.search(text):
+            text = DEVICE_PROBES.sub("", text)
+            print(f"note: {bench} runs on the extracted core, so its device probes (I0 currents) are left out; "
+                  "signoff sim with --schematic prints them")
     title, body, control = split_deck(text)
     name = f"{bench}_{tag}" if tag else bench
     suffix = f"_{tag}" if tag else ""

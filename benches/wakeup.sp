@@ -21,8 +21,10 @@ Xbench vdd en hold fast boost in out harness ileak={ileak} comdir={comdir} iadj=
 
 .control
 save in out ready hold xbench.xdetector.shot
-save xbench.xchannel.xcore.xfcs.d1 xbench.xchannel.xcore.xfcs.n2 xbench.xchannel.xcore.xfcs.p1 xbench.xchannel.xcore.xfcs.p2
+save $FCS/d1 $FCS/n2 $FCS/p1 $FCS/p2
+* device probes
 save @m.xbench.xchannel.xcore.xfcs.xi0in.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0ca.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0cb.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0cc.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0cd.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0ce.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0cf.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0cg.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0ch.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0ci.msky130_fd_pr__nfet_01v8[id] @m.xbench.xchannel.xcore.xfcs.xi0cj.msky130_fd_pr__nfet_01v8[id]
+* end of device probes
 tran 5n 47u
 echo "release_s = 2.01e-6"
 meas tran ready_s when v(ready)=$&half rise=1
@@ -32,6 +34,7 @@ meas tran hold_open_s when v(hold)=$&half fall=1
 echo "ready_s = $&ready_s"
 echo "hold_open_s = $&hold_open_s"
 
+* device probes
 * Print the I0 floor at ready and at the end of the trace, on in and summed over the cr units
 let i0_in = @m.xbench.xchannel.xcore.xfcs.xi0in.msky130_fd_pr__nfet_01v8[id]
 let i0_cr = @m.xbench.xchannel.xcore.xfcs.xi0ca.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0cb.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0cc.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0cd.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0ce.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0cf.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0cg.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0ch.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0ci.msky130_fd_pr__nfet_01v8[id] + @m.xbench.xchannel.xcore.xfcs.xi0cj.msky130_fd_pr__nfet_01v8[id]
@@ -43,12 +46,13 @@ echo "i0_in_ready_a = $&i0_in_ready_a"
 echo "i0_cr_ready_a = $&i0_cr_ready_a"
 echo "i0_in_end_a = $&i0_in_end_a"
 echo "i0_cr_end_a = $&i0_cr_end_a"
+* end of device probes
 
 * Print the M1 and M2 drains of both halves once awake, at the end of the trace
-meas tran drain_m1_v find v(xbench.xchannel.xcore.xfcs.d1) at=46.9u
-meas tran drain_m2_v find v(xbench.xchannel.xcore.xfcs.n2) at=46.9u
-meas tran drain_m1p_v find v(xbench.xchannel.xcore.xfcs.p1) at=46.9u
-meas tran drain_m2p_v find v(xbench.xchannel.xcore.xfcs.p2) at=46.9u
+meas tran drain_m1_v find v($FCS/d1) at=46.9u
+meas tran drain_m2_v find v($FCS/n2) at=46.9u
+meas tran drain_m1p_v find v($FCS/p1) at=46.9u
+meas tran drain_m2p_v find v($FCS/p2) at=46.9u
 echo "drain_m1_v = $&drain_m1_v"
 echo "drain_m2_v = $&drain_m2_v"
 echo "drain_m1p_v = $&drain_m1p_v"

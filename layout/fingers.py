@@ -1,0 +1,139 @@
+"""Merge the fingers of the extracted core."""
+
+# Magic writes every finger of a MOS array as its own device, 936 of them in the core, and the
+# channel benches then run four to five times slower than on the schematic. Fingers that share
+# gate, bulk, length and the same pair of diffusion nets become one device with nf fingers and
+# the summed width and junctions, where the schematic has exactly one device on those nets. Matched
+# units that the schematic draws as separate instances (M2, I0, C2) stay separate, so each keeps its
+# own mismatch draw. Every parasitic capacitor and every other device is kept.
+
+import re
+import sys
+from pathlib import Path
+
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", text.strip().lower())
+    if not match:
+        raise SystemExit(f"fingers: cannot read the value {text!r}")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def signature(model, drain, gate, source, bulk, length):
+    return (model.lower(), gate.lower(), bulk.lower(), frozenset((drain.lower(), source.lower())),
+            round(length, 6))
+
+
+def schematic_counts(path, top="core"):
+    """Schematic MOS devices of the top cell by signature, with nets named as in the extraction."""
+    text = []
+    for name in [path] + re.findall(r"^\.include\s+(\S+)", Path(path).read_text(), re.MULTILINE):
+        text += logical_lines(Path(name).read_text())
+    subckts, current = {}, None
+    for line in text:
+        tokens = re.sub(r"\$.*$", "", line).split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].lower() == ".subckt":
+            current = subckts.setdefault(tokens[1].lower(), {"ports": [t.lower() for t in tokens[2:]], "lines": []})
+        elif tokens[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(tokens)
+    if top not in subckts:
+        raise SystemExit(f"fingers: no subckt {top} in {path}")
+    counts = {}
+    for tokens in subckts[top]["lines"]:
+        child = tokens[-1].lower()
+        if child not in subckts:
+            continue
+        prefix = tokens[0].lower() + "_"
+        mapping = dict(zip(subckts[child]["ports"], [t.lower() for t in tokens[1:-1]]))
+        net = lambda name: mapping.get(name.lower(), prefix + name.lower())
+        for device in subckts[child]["lines"]:
+            if len(device) > 5 and MOS.match(device[5]):
+                params = dict(token.lower().split("=", 1) for token in device[6:] if "=" in token)
+                key = signature(device[5], net(device[1]), net(device[2]), net(device[3]), net(device[4]),
+                                number(params["l"]))
+                counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
+def merge(lines, counts):
+    groups, order, kept = {}, [], []
+    for line in lines:
+        tokens = line.split()
+        if len(tokens) < 6 or not tokens[0].upper().startswith("X") or not MOS.match(tokens[5]):
+            kept.append(line)
+            continue
+        drain, gate, source, bulk, model = tokens[1:6]
+        params = {}
+        for token in tokens[6:]:
+            if "=" not in token:
+                raise SystemExit(f"fingers: unexpected token {token!r} in {tokens[0]}")
+            key, value = token.split("=", 1)
+            params[key.lower()] = number(value)
+        if "m" in params and params["m"] != 1:
+            raise SystemExit(f"fingers: {tokens[0]} has m={params['m']:g}")
+        key = signature(model, drain, gate, source, bulk, params["l"])
+        if counts.get(key, 0) != 1:
+            kept.append(line)
+            continue
+        if key not in groups:
+            groups[key] = {"name": tokens[0], "nets": (drain, gate, source, bulk), "model": model,
+                           "l": params["l"], "nf": 0, **{name: 0.0 for name in SUMMED}}
+            order.append(key)
+            kept.append(key)
+        group = groups[key]
+        group["nf"] += int(round(params.get("nf", 1)))
+        for name in SUMMED:
+            group[name] += params.get(name, 0.0)
+
+    out = []
+    for item in kept:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        group = groups[item]
+        values = " ".join(f"{name}={group[name]:.6g}" for name in SUMMED[1:])
+        out.append(f"{group['name']} {' '.join(group['nets'])} {group['model']} {values} "
+                   f"w={group['w']:.6g} l={group['l']:.6g} nf={group['nf']}")
+    return out, len(order)
+
+
+def main():
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: fingers.py SCHEMATIC.spice EXTRACTED.spice MERGED.spice")
+    schematic, source, target = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
+    if not source.is_file():
+        raise SystemExit(f"fingers: {source} not found; run signoff extract first")
+    lines = logical_lines(source.read_text())
+    devices = sum(1 for line in lines if len(line.split()) > 5 and MOS.match(line.split()[5])
+                  and line.upper().startswith("X"))
+    if devices == 0:
+        raise SystemExit(f"fingers: no MOS device in {source}")
+    merged, count = merge(lines, schematic_counts(schematic))
+    target.parent.mkdir(parents=True, exist_ok=True)
+    header = f"* generated by layout/fingers.py from {source.name}: parallel fingers merged\n"
+    target.write_text(header + "\n".join(merged) + "\n")
+    left = sum(1 for line in merged if len(line.split()) > 5 and MOS.match(line.split()[5]))
+    print(f"fingers: {devices} MOS devices in {source}, {left} in {target} ({count} of them merged)")
+
+
+if __name__ == "__main__":
+    main()
