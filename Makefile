@@ -69,3 +69,13 @@ test: pytest signoff pending
 
 clean:
 	rm -rf build
+
+# Recorded runs outside CI
+RECORDS := build/records
+
+.PHONY: dr4
+
+# Run the 100-sample undershoot at the two extreme corners
+dr4: deps rtl
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/adapulse.toml undershoot --corner ss_cold,ff_hot --samples 100 -j 3 --out $(RECORDS)/dr4
