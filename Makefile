@@ -73,9 +73,38 @@ clean:
 # Recorded runs outside CI
 RECORDS := build/records
 
-.PHONY: dr4
+CROSSING_CORNERS := ss_cold_rclow ff_hot_lowv ff_hot_rchigh ss_cold_highv
+CROSSING_BENCHES := inl oppoints pulse buffer_sweep power undershoot
+CROSSING_JOBS ?= 2
+
+.PHONY: crossings dr4 dr7-train dr10
+
+# Run each block's shortest bench at the four crossings
+crossings: deps rtl
+	@mkdir -p $(RECORDS)/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo $$bench $$corner; \
+	done; done | xargs -P $(CROSSING_JOBS) -n 2 sh -c '\
+	  log=$(RECORDS)/crossings/$$0.$$1.log; \
+	  echo "== $$0 at $$1 started"; start=$$(date +%s); \
+	  signoff sim crossings/adapulse.toml $$0 --corner $$1 --samples 0 -j 1 \
+	    --out $(RECORDS)/crossings/$$0.$$1 > $$log 2>&1; status=$$?; \
+	  echo "== $$0 at $$1 exited $$status after $$(( $$(date +%s) - start )) s"; head -n 1 $$log; \
+	  exit $$status'
 
 # Run the 100-sample undershoot at the two extreme corners
 dr4: deps rtl
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/adapulse.toml undershoot --corner ss_cold,ff_hot --samples 100 -j 3 --out $(RECORDS)/dr4
+
+# Run 50 pulses of the 10 kHz train at +10 pA on the push half
+dr7-train: deps rtl
+	@mkdir -p $(RECORDS)
+	signoff sim records/adapulse.toml train --corner tt --samples 0 -j 1 --out $(RECORDS)/dr7
+	@grep -E '^(before|after) ' $(RECORDS)/dr7/spec/train/tt/run.log
+
+# Sweep the buffer input at the slow and cold corner
+dr10: deps rtl
+	@mkdir -p $(RECORDS)
+	signoff sim records/adapulse.toml buffer_sweep --corner ss_cold --samples 0 -j 1 --out $(RECORDS)/dr10
+	@grep -E '^input ' $(RECORDS)/dr10/spec/buffer_sweep/ss_cold/run.log
