@@ -96,6 +96,7 @@ crossings: deps rtl
 dr4: deps rtl
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/adapulse.toml undershoot --corner ss_cold,ff_hot --samples 100 -j 3 --out $(RECORDS)/dr4
+	$(PYTHON) records/samples.py $(RECORDS)/dr4/spec/undershoot ss_cold ff_hot
 
 # Run 50 pulses of the 10 kHz train at +10 pA on the push half
 dr7-train: deps rtl
