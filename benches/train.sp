@@ -75,7 +75,13 @@ while k <= pulses
   end
   let drift_mv = 1e3 * drift
   if k < pulses
-    echo "before pulse $&k at $&at s: csa_out $&csa_before V, out $&out_before V, drift $&drift_mv mV"
+    let from = at + 1e-6
+    let to = from + 20e-6
+    meas tran csa_peak max v(xbench.xchannel.csa_out) from=$&from to=$&to
+    meas tran out_peak max v(out) from=$&from to=$&to
+    let csa_height_mv = 1e3 * (csa_peak - csa_before)
+    let out_height_mv = 1e3 * (out_peak - out_before)
+    echo "before pulse $&k at $&at s: csa_out $&csa_before V, out $&out_before V, drift $&drift_mv mV, heights $&csa_height_mv and $&out_height_mv mV"
   else
     echo "after the last pulse at $&at s: csa_out $&csa_before V, out $&out_before V, drift $&drift_mv mV"
   end
