@@ -18,7 +18,8 @@ follow the sign-off configuration, and `make crossings` runs them.
 Every figure below is from the schematic, made on 2026-12-23 at commit fb640d1 by
 `make crossings CROSSING_JOBS=1`. That target runs
 `signoff sim crossings/adapulse.toml BENCH --corner CROSSING --samples 0 -j 1` for each bench and
-crossing. The inl, pulse and undershoot benches run the production trim, so their codes are given
+crossing. The noise, function, wakeup, startup and stability benches were not run at the
+crossings. The inl, pulse and undershoot benches run the production trim, so their codes are given
 as tau and Iadj for +1 nA and -1 nA. No mismatch sample was run at the crossings.
 
 | Bench | Block | Crossing | Figures | Limit | Status |
