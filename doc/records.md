@@ -5,6 +5,44 @@ down here, misses included. Every figure is from the schematic, and every run wa
 2026-12-23. The train and the buffer sweep run through `records/adapulse.toml`, which repeats the
 specification's typical and slow-cold corners and lies outside `signoff/`, so CI does not run it.
 
+## Undershoot over 100 mismatch samples
+
+`make dr4` runs
+`signoff sim signoff/adapulse.toml undershoot --corner ss_cold,ff_hot --samples 100 -j 3`, which
+takes the sign-off bench with its fixed seeds to 100 samples at each corner, and then
+`python3 records/samples.py` on the run folders. Every sample runs the production trim on its own
+mismatch draw. The run of commit 337aff1 took 65 minutes on three cores, alongside one more
+simulation at a time. The summary script came in a later commit and was run on the same folders.
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| Samples with a figure | 100 of 100 | 100 of 100 |
+| Worst undershoot | 0.221 % (sample 74, codes 0, 0, 3) | 0 % in every sample |
+| Mean and sigma of the undershoot | 0.018 % and 0.044 % | 0 % and 0 % |
+| Samples over 2 % | 0 | 0 |
+| Samples above 0 % | 24 | 0 |
+| Level at the end, +1 nA, mean and sigma | +0.128 % and 0.118 % of peak | +0.298 % and 0.126 % |
+| Level at the end, -1 nA, mean and sigma | +0.123 % and 0.119 % | +0.296 % and 0.114 % |
+| Level at the end, least | -0.199 % | +0.014 % |
+| Trimmed tau_f, +1 nA | 35.4 to 45.2 us | 21.6 to 26.3 us |
+| Trimmed tau_f, -1 nA | 31.4 to 39.6 us | 21.7 to 24.9 us |
+| Baseline at `out`, +1 and -1 nA | 0.866 to 0.927 V and 1.034 to 1.088 V | 0.808 to 0.868 V and 1.022 to 1.077 V |
+| Tau code | 0 in every sample | 5 in every sample |
+| Iadj code at +1 nA | 0 (74), 1 (25), 2 (1) | 15 (82), 14 (7), 12 (4), 13 (3), 10 (2), 9 (1), 7 (1) |
+| Iadj code at -1 nA | 1 (21), 2 (61), 3 (18) | 3 to 15, none more than 13 times |
+
+The nominal runs in the same command gave 0 % at both corners. The undershoot figure is clipped at
+zero, so the signed level at the end of each trace is given as well. It is the pole-zero error
+that remains 20 us after the pulse, and its mean lies above the baseline at both corners, so the
+copy is slightly over-compensated. No sample came near the 2 % limit.
+
+Two codes run at an end of their range. The tau code is 0 at ss_cold, where the trim's 27 C step
+peaks at 1.537 us on the nominal run. At ff_hot the Iadj code at +1 nA is 15 in 82 samples. On the
+nominal run code 15 leaves the pull-mode CSA output at 1.113 V, above the half-supply target of
+0.99 V, so the level trim has run out of range there. The trimmed tau_f at ff_hot is at least
+21.6 us, close to the 20 us that the tau_f check holds, and sample 1 was trimmed to code 14 with
+20.2 us.
+
 ## Train at +10 pA
 
 `make dr7-train` runs `benches/train.sp` at the typical corner through
