@@ -41,7 +41,7 @@ peaks at 1.537 us on the nominal run. At ff_hot the Iadj code at +1 nA is 15 in 
 nominal run code 15 leaves the pull-mode CSA output at 1.113 V, above the half-supply target of
 0.99 V, so the level trim has run out of range there. The trimmed tau_f at ff_hot is at least
 21.6 us, close to the 20 us that the tau_f check holds, and sample 1 was trimmed to code 14 with
-20.2 us.
+a tau_f of 20.2 us.
 
 ## Train at +10 pA
 
