@@ -47,7 +47,7 @@ alterparam iadj=$iadj_neg
 echo "train: push code $iadj_neg at +10 pA, $&pulses pulses"
 
 * Run the train
-* Keep the headroom of the CSA output leg, because a CSA output that leaves its range shows there first.
+* Save the headroom of the CSA output leg, because a CSA output that leaves its range shows there first.
 save out xbench.xchannel.csa_out
 save @m.xbench.xchannel.xcore.xcsa.xmc2.msky130_fd_pr__pfet_01v8[vds] @m.xbench.xchannel.xcore.xcsa.xmc2.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xbench.xchannel.xcore.xcsa.xmn2c.msky130_fd_pr__nfet_01v8[vds] @m.xbench.xchannel.xcore.xcsa.xmn2c.msky130_fd_pr__nfet_01v8[vdsat]
