@@ -62,13 +62,13 @@ pending:
 	@cat signoff/pending
 
 # Run every bench at one corner and print its figures
-sim: deps rtl
+sim: deps rtl layout extract
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/adapulse.toml $$bench --corner $(CORNER) | head -n 1; \
 	done
 
 # Print operating points at small leakage in both comdir settings
-dr7: deps rtl
+dr7: deps rtl layout extract
 	signoff sim signoff/adapulse.toml oppoints --corner $(CORNER)
 	@grep -E '^leakage' build/signoff/adapulse.sim.oppoints/spec/oppoints/$(CORNER)/oppoints.log
 
@@ -100,7 +100,7 @@ crossings: deps rtl
 	  exit $$status'
 
 # Run the 100-sample undershoot at the two extreme corners
-dr4: deps rtl
+dr4: deps rtl layout extract
 	@mkdir -p $(RECORDS)
 	signoff sim signoff/adapulse.toml undershoot --corner ss_cold,ff_hot --samples 100 -j 3 --out $(RECORDS)/dr4
 	$(PYTHON) records/samples.py $(RECORDS)/dr4/spec/undershoot ss_cold ff_hot
