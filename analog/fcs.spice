@@ -68,6 +68,14 @@ XPY y hd_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XPXP xp hd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 XPYP yp hd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, takes the M4P current
 
+* Join each lone cascode source to its copy's while its half is parked or off, so that d1 and p1
+* leave sleep at the copies' level and the inactive half's cascodes bleed into in and cr 1:10.
+* Alone, p1 left sleep 0.8 V from its awake level and charged at the 1 nA of M1P (R14).
+XJN1 d1 hd_p n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, on while hold parks the pull half
+XJN2 d1 cd_p n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, on in push mode
+XJP1 p1 hd_b p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, on while hold parks the push half
+XJP2 p1 cd_p p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, on in pull mode
+
 * push-mode floor sink I0
 * Build both sinks from one single-device unit on the shared gate, so that cr carries ten times the in
 * current from the first moment of a wake-up. A stack left its inner nodes charged after sleep.

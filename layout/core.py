@@ -49,6 +49,10 @@ MOS = [
     ("XENP", "n", 2, 0.15, 1, 1, "rbp", "cd_p", "vss"),
     ("XPX", "n", 1, 0.15, 1, 1, "x", "hd_p", "vss"),
     ("XPY", "n", 1, 0.15, 1, 1, "y", "hd_p", "vss"),
+    ("XJN1", "n", 1, 0.15, 1, 1, "d1", "hd_p", "n2"),
+    ("XJN2", "n", 1, 0.15, 1, 1, "d1", "cd_p", "n2"),
+    ("XJP1", "p", 1, 0.15, 1, 1, "p1", "hd_b", "p2"),
+    ("XJP2", "p", 1, 0.15, 1, 1, "p1", "cd_p", "p2"),
 ]
 
 # Matched arrays, one string of slots a row: M the lone unit, U its ten copies, D a dummy
@@ -89,10 +93,13 @@ MIM_FF = [("XCFF", 14.1, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
 # group, on either side of the MIM array, which keeps those three tracks short.
 NMOS_ORDER = ["XMS1", "XSW1F", "XMS1F", "XMS2", "XMS2F", "XM3", "XMF", "XPY", "XPX", "XENP", "XSBP",
               "XMFP", "XCLY", "XCLX", "XHCC", "XM4P", "XMN2C", "XSW2F", "XMC2F",
-              "pair_n", "XMC1F", "array_i0", "XHCN", "XHDN", "XHN"]
-PMOS_ORDER = ["XHP", "XHDP", "XHCP", "pair_p", "XMC2", "XMIN", "XMC1", "XM3P", "XSB", "XEN",
+              "XJN1", "XJN2", "pair_n", "XMC1F", "array_i0", "XHCN", "XHDN", "XHN"]
+PMOS_ORDER = ["XHP", "XHDP", "XHCP", "pair_p", "XJP1", "XJP2", "XMC2", "XMIN", "XMC1", "XM3P", "XSB", "XEN",
               "XCLXP", "XCLYP", "XPXP", "XPYP"]
-OWN_WELLS = [("XM4", "s4"), ("XMC1P", "p1"), ("XMC2P", "p2")]
+OWN_WELLS = [("XM4", "s4"), ("XMC2P", "p2")]
+# XMC1P's well sits just below the PMOS group, beside M1P, because p1 carries only the 1 nA of M1P:
+# each 10 fF there slews for about 5 us at wake-up. Across the MIM section its track held 51 fF.
+OWN_WELLS_TOP = [("XMC1P", "p1")]
 
 PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f "
          "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b").split()
@@ -103,9 +110,9 @@ TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
 # in alone has its track on the east side, so that no other net's tap crosses it. The rows
 # below stand against the east side of their group, which keeps their in taps short.
 EAST = {"in"}
-EAST_ROWS = {"XMIN", "XHDN", "XHDP", "XHCN", "XHCP", "XMC1F", "array_i0"}
+EAST_ROWS = {"XMIN", "XHDN", "XHDP", "XHCN", "XHCP", "array_i0"}
 TRACK_SPACE = 0.9
-SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "d1", "n2", "p1", "p2", "s4", "s4p",
+SHIELDED = ["d1", "p1", "csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p2", "s4", "s4p",
             "rm", "rmp", "rt", "rbp", "hc"]
 
 LAYERS = {
@@ -214,7 +221,9 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD, shield_to=None):
     for _, _, net in strips:
         if net != top_net and net not in bottom_nets:
             bottom_nets.append(net)
-    # Put a strap of the source net between two drain straps (M1 beside M2) as a shield.
+    # The lone drain of a matched row takes the strap next to the row, where its strip needs no
+    # jumper, and a strap of the source net shields it from the copy's (M1 beside M2).
+    bottom_nets.sort(key=lambda n: sum(1 for s in strips if s[2] == n))
     if len(bottom_nets) > 1:
         bottom_nets.insert(1, top_net)
     bar_y0 = y0 + wf + BAR_GAP
@@ -591,7 +600,9 @@ for name, size, top_net, bottom_net in MIM_FF:
     y = mim_single(X0 + 6.0, y + 2.0, size, top_net, bottom_net)
 print(f"MIM section up to y = {y:.1f} um")
 
-# PMOS group
+# PMOS group, with XMC1P's well below it
+for name, tie in OWN_WELLS_TOP:
+    y = group([name], "p", tie, X0, y + 3.0)
 y = group(PMOS_ORDER, "p", "vdd", X0, y + 3.0)
 print(f"transistor groups up to y = {y:.1f} um")
 
