@@ -84,7 +84,7 @@ CROSSING_CORNERS := ss_cold_rclow ff_hot_lowv ff_hot_rchigh ss_cold_highv
 CROSSING_BENCHES := inl oppoints pulse buffer_sweep power undershoot
 CROSSING_JOBS ?= 2
 
-.PHONY: crossings dr4 dr7-train dr10
+.PHONY: crossings dr4 dr7-train dr10 dr11
 
 # Run each block's shortest bench at the four crossings
 crossings: deps rtl
@@ -112,6 +112,13 @@ dr7-train: deps rtl
 	@grep -E '^(before|after) ' $(RECORDS)/dr7/spec/train/tt/run.log
 
 # Sweep the buffer input at the slow and cold corner
+dr11: deps rtl
+	@mkdir -p $(RECORDS)
+	@for code in 1 15; do \
+	  signoff sim records/adapulse.toml wakeup_iadj$$code --corner tt --samples 0 -j 1 --out $(RECORDS)/dr11_$$code | head -n 3; \
+	  grep -E '^case wakeup' $(RECORDS)/dr11_$$code/spec/wakeup_iadj$$code/tt/command.log; \
+	done
+
 dr10: deps rtl
 	@mkdir -p $(RECORDS)
 	signoff sim records/adapulse.toml buffer_sweep --corner ss_cold --samples 0 -j 1 --out $(RECORDS)/dr10

@@ -159,8 +159,8 @@ def main(bench, tag="", settings=(), codes=""):
 
     TAG replaces $TAG in the deck (to name its output files), and each NAME=VALUE of settings
     replaces that parameter's value (prefixed awake:, in the awake pass alone). CODES (pos or neg)
-    sets tau and iadj to the trim bench's codes for that leakage sign. $FCS/ in the deck names the
-    nets inside the core's fcs instance.
+    sets tau and iadj to the trim bench's codes for that leakage sign, or tau alone where the settings
+    name iadj. $FCS/ in the deck names the nets inside the core's fcs instance.
     """
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -183,7 +183,11 @@ def main(bench, tag="", settings=(), codes=""):
     draw = None
     if codes:
         tau, iadj, draw = read_codes(folder, codes)
-        settings = list(settings) + [f"tau={tau}", f"iadj={iadj}"]
+        # An iadj setting given beside --codes holds the Iadj code there (the DR11 runs at its ends).
+        fixed = [setting for setting in settings if setting.startswith("iadj=")]
+        if fixed:
+            iadj = int(fixed[-1].split("=", 1)[1])
+        settings = [setting for setting in settings if not setting.startswith("iadj=")] + [f"tau={tau}", f"iadj={iadj}"]
         print(f"tau_code{suffix} = {tau}")
         print(f"iadj_code{suffix} = {iadj}")
     awake_settings = [setting[len("awake:"):] for setting in settings if setting.startswith("awake:")]

@@ -2,8 +2,8 @@
 
 Each entry is a failure met while the channel was designed, with its cause and the fix that is in
 the sources now. Every figure here comes from schematic simulations at the typical corner, in
-the development runs of 2026-12-23 that each entry names, unless it names another corner. The
-last two entries are still open.
+the development runs of 2026-12-23 that each entry names, unless it names another corner or the
+extracted core.
 
 ## The channel never woke: nanoampere bias lines
 In the first whole-channel run, `csa_out` ramped from 0.78 V to 1.64 V after `hold` opened and
@@ -90,11 +90,14 @@ Fix: the Iadj trim now bisects for the CSA output level nearest half the supply,
 the code down while tau_f is short of 20 us. INL at ss_cold reads 0.0098 % (codes 0 and 2) and
 0.026 % at ff_hot (codes 15 and 11), `signoff sim` of commit 61a54c5.
 
-## Open: push-mode baseline settles too slowly after boost
+## Push-mode baseline settled too slowly after boost
 In the same run, at -1 nA on the push half, `out` stayed 11 to 19 mV off its awake level from
-15 to 45 us at tt, while the pull half settled 8.9 us after release. After boost ends the CSA
-output must climb about 0.13 V at the leakage rate, and the pole-zero copy does not hide this
-recovery as well as it does on the pull half. The cause of the poorer tracking is not found yet.
+15 to 45 us at tt, while the pull half settled 8.9 us after release.
+Cause: the I0 sink on `in` was a stack of three devices whose inner nodes kept their sleep levels
+and carried under 1 pA for 30 us, while its copy on `cr` was one device and ran at once, so ten
+times the missing 0.1 nA reached `out` (review case R5).
+Fix: I0 is one 0.5/20 device on `in` and ten units of it on `cr`. The wakeup bench at tt then
+read 14.74 us on the schematic.
 
 ## Cascoded M1 drain lowered the pull-mode CSA level
 Cascoding M1 raised the M3 to M1 ratio by 4.5 to 7.7 %, which moved the pull-mode CSA output down
@@ -113,7 +116,32 @@ wider bypass switches on nb2, which bring it to 0.04 mV.
 The INL deck's charge staircase stepped during the trim transients, and every Iadj code read a
 tau_f near 4 us. Fix: the staircase capacitor is near zero until the trim is done.
 
-## Open: the drawing lags the repaired netlist
-The core was drawn (zero DRC errors in KLayout and Magic, LVS match) on the netlist of commit
-641e0e6. The CSA and FCS repairs changed device sizes and added devices afterwards, so LVS fails
-until the layout table is updated.
+## The drawing lagged the repaired netlist
+The core was first drawn (zero DRC errors in KLayout and Magic, LVS match) on the netlist of
+commit 641e0e6. The CSA and FCS repairs changed device sizes and added devices afterwards, so LVS
+failed until the layout table was updated.
+Fix: layout/core.py follows analog/csa.spice and analog/fcs.spice device for device, and the
+sign-off extraction fails on any mismatch before a bench runs.
+
+## Magic's per-finger devices slowed every bench
+Magic extracts a device for each finger, 936 in the core, and the trim deck took 173 s against
+39 s on the schematic.
+Fix: layout/fingers.py merges the fingers of one device back into one nf device wherever the
+schematic has exactly one device on those nets, and keeps every capacitor (102 devices).
+
+## The wake-up missed its limit on the extracted core
+On the first extracted core the wakeup bench at tt read 44.99 us on the pull half (a -10 mV
+tail at `out`) and 37.4 us on the push half (+130 mV from 10 to 30 us), against 14.74 us on the
+schematic. Removing the extracted capacitors net by net (experiments on copies of the bench's
+deck) traced both to `p1`, the source of the push half's lone cascode XMC1P, which carried 51 fF:
+its own well and a track across the MIM section. On the push half `p1` left sleep at 0.80 V
+against 1.59 V awake and charged at the 1 nA of M1P for about 30 us, while `p2` with ten times the
+current was ready at once, so the copy on `cr` ran ahead. On the pull half the idle `p1` decayed
+into `in` through XMC1P at C·nVt/t, 50 to 100 pA in the first 40 us, which M1 took and M2 copied
+ten times onto `cr`.
+Fix: switches join `d1` to `n2` and `p1` to `p2` while hold parks their half and while the half
+is off, so the lone node leaves sleep at its copy's level and an idle half bleeds into `in` and
+`cr` 1:10, which the copy cancels. The drawing moved XMC1P's well beside M1P, put XMC1 of the
+pull half beside M1 and the lone drains on the tracks nearest the devices: `p1` 31.8 fF and `d1`
+20.5 fF. The wakeup bench at tt on the extracted core then read 17.66 us (`signoff sim` of
+commit 6e6dae4).
