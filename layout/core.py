@@ -49,10 +49,12 @@ MOS = [
     ("XENP", "n", 2, 0.15, 1, 1, "rbp", "cd_p", "vss"),
     ("XPX", "n", 1, 0.15, 1, 1, "x", "hd_p", "vss"),
     ("XPY", "n", 1, 0.15, 1, 1, "y", "hd_p", "vss"),
-    ("XJN1", "n", 1, 0.15, 1, 1, "d1", "hd_p", "n2"),
-    ("XJN2", "n", 1, 0.15, 1, 1, "d1", "cd_p", "n2"),
-    ("XJP1", "p", 1, 0.15, 1, 1, "p1", "hd_b", "p2"),
-    ("XJP2", "p", 1, 0.15, 1, 1, "p1", "cd_p", "p2"),
+    # The join switches are drawn with d1 and p1 as their sources, so that the n2 and p2 straps
+    # lie below the row, away from the gate lines, which switch at hold release.
+    ("XJN1", "n", 1, 0.15, 1, 1, "n2", "hd_p", "d1"),
+    ("XJN2", "n", 1, 0.15, 1, 1, "n2", "cd_p", "d1"),
+    ("XJP1", "p", 1, 0.15, 1, 1, "p2", "hd_b", "p1"),
+    ("XJP2", "p", 1, 0.15, 1, 1, "p2", "cd_p", "p1"),
 ]
 
 # Matched arrays, one string of slots a row: M the lone unit, U its ten copies, D a dummy
@@ -94,12 +96,20 @@ MIM_FF = [("XCFF", 14.1, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
 NMOS_ORDER = ["XMS1", "XSW1F", "XMS1F", "XMS2", "XMS2F", "XM3", "XMF", "XPY", "XPX", "XENP", "XSBP",
               "XMFP", "XCLY", "XCLX", "XHCC", "XM4P", "XMN2C", "XSW2F", "XMC2F",
               "XJN1", "XJN2", "pair_n", "XMC1F", "array_i0", "XHCN", "XHDN", "XHN"]
-PMOS_ORDER = ["XHP", "XHDP", "XHCP", "pair_p", "XJP1", "XJP2", "XMC2", "XMIN", "XMC1", "XM3P", "XSB", "XEN",
+PMOS_ORDER = ["pair_p", "XJP1", "XJP2", "XHP", "XHDP", "XHCP", "XMC2", "XMIN", "XMC1", "XM3P", "XSB", "XEN",
               "XCLXP", "XCLYP", "XPXP", "XPYP"]
 OWN_WELLS = [("XM4", "s4"), ("XMC2P", "p2")]
 # XMC1P's well sits just below the PMOS group, beside M1P, because p1 carries only the 1 nA of M1P:
 # each 10 fF there slews for about 5 us at wake-up. Across the MIM section its track held 51 fF.
 OWN_WELLS_TOP = [("XMC1P", "p1")]
+
+# The lone cascode sources d1 and p1 carry 0.1 to 1 nA, so each femtofarad there is a pole of the
+# FCS loop near 20 kHz at 0.1 nA. They get no track: a short second-metal spine joins the lone
+# unit's drain strip to the rows drawn right above and below it, at the strip's own x.
+LOCAL = {"d1": "pair_n", "p1": "pair_p"}
+ALIGNED = {"XMC1F": "d1", "XJN1": "d1", "XJN2": "d1", "XMC1P": "p1", "XJP1": "p1", "XJP2": "p1"}
+spine_x = {}
+pins = {net: [] for net in LOCAL}
 
 PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f "
          "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b").split()
@@ -112,7 +122,7 @@ TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
 EAST = {"in"}
 EAST_ROWS = {"XMIN", "XHDN", "XHDP", "XHCN", "XHCP", "array_i0"}
 TRACK_SPACE = 0.9
-SHIELDED = ["d1", "p1", "csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p2", "s4", "s4p",
+SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p2", "s4", "s4p",
             "rm", "rmp", "rt", "rbp", "hc"]
 
 LAYERS = {
@@ -193,13 +203,11 @@ def row_height(wf, levels):
     return 0.85 + 0.6 * (levels - 1), wf + 1.23
 
 
-def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD, shield_to=None):
-    """Islands of fingers of one width and length, each island a list of strip nets and gate nets.
-    Gates on the row's gate join a poly bar above; the others are dummies, tied below to the
-    outer strip of their own net. Returns the right edge."""
-    implant = "psdm" if kind == "p" else "nsdm"
+def strips_of(x0, islands, l, sd=SD, shield_to=None):
+    """Source and drain strips (x0, x1, net), gates (x, net, left strip) and islands (x0, x1) of a row."""
     strips = []
     gates = []
+    spans = []
     x = x0
     for strip_nets, gate_nets in islands:
         left = x
@@ -210,10 +218,26 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD, shield_to=None):
             if i < len(gate_nets):
                 gates.append((x, gate_nets[i], strips[-1]))
                 x += l
+        spans.append((left, x))
+        x += 0.9
+    return strips, gates, spans
+
+
+def strip_centre(islands, l, net, x0=0.0):
+    strip = next(s for s in strips_of(x0, islands, l)[0] if s[2] == net)
+    return (strip[0] + strip[1]) / 2
+
+
+def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD, shield_to=None):
+    """Islands of fingers of one width and length, each island a list of strip nets and gate nets.
+    Gates on the row's gate join a poly bar above; the others are dummies, tied below to the
+    outer strip of their own net. Returns the right edge."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    strips, gates, spans = strips_of(x0, islands, l, sd, shield_to)
+    for left, x in spans:
         rect("diff", left, y0, x, y0 + wf)
         rect(implant, left - 0.125, y0 - 0.125, x + 0.125, y0 + wf + 0.125)
-        x += 0.9
-    right = x - 0.9
+    right = spans[-1][1]
 
     # nets of the straps: source on top, the rest below in levels
     top_net = islands[0][0][0]
@@ -242,7 +266,9 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD, shield_to=None):
         for cy in mcys:
             square("mcon", cx, cy, 0.17)
         low, high = mcys[0] - 0.145, mcys[-1] + 0.145
-        if net == top_net:
+        if net in LOCAL:
+            pins[net].append((low + high) / 2)
+        elif net == top_net:
             high = top_y1
         else:
             level = bottom_nets.index(net)
@@ -266,10 +292,12 @@ def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD, shield_to=None):
             rect("met1", x0, y_low, last, y_high)
             line(net, (y_low + y_high) / 2, x0 + 0.1)
 
-    strap(top_net, top_y0, top_y1)
+    if top_net not in LOCAL:
+        strap(top_net, top_y0, top_y1)
     for level, net in enumerate(bottom_nets):
         y_strap = y0 - 0.65 - 0.6 * level
-        strap(net, y_strap - 0.2, y_strap + 0.2)
+        if net not in LOCAL:
+            strap(net, y_strap - 0.2, y_strap + 0.2)
 
     # gates: poly fingers, bar above for the row gate, pads below for dummies
     main = [g for g in gates if g[1] == gate]
@@ -380,6 +408,7 @@ def group(names, kind, tie, x0, y0):
     width = max(row_width(r[3], r[2], r[5], r[5] if name in SHIELD_ROWS else SD_END) for name, r in rows)
     y = y0 + 0.5 + 0.3
     placed = []
+    extent = []
     for index_row, (name, (rkind, wf, l, islands, gate, sd)) in enumerate(rows):
         nets = {n for strip_nets, _ in islands for n in strip_nets}
         drains = len(nets) - 1
@@ -388,19 +417,26 @@ def group(names, kind, tie, x0, y0):
         y += below
         shield_to, end = (y - below - 0.3, sd) if name in SHIELD_ROWS else (None, SD_END)
         x_row = x0 + width - row_width(islands, l, sd, end) if name in EAST_ROWS else x0
+        if name in ALIGNED:
+            x_row = spine_x[ALIGNED[name]] - strip_centre(islands, l, ALIGNED[name])
+        extent.append((x_row, x_row + row_width(islands, l, sd, end)))
         mos_row(x_row, y, rkind, wf, l, islands, gate, sd, shield_to)
         y += above + 0.3
         placed.append(y)
         if index_row < len(rows) - 1:
             y += 0.5 + 0.3
-    ring_x0, ring_x1 = x0 - 2.0, x0 + width + 2.5
+    ring_x0 = min(low for low, _ in extent) - 2.0
+    ring_x1 = max(max(high for _, high in extent), x0 + width if len(extent) > 1 else 0.0) + 2.5
     for ys in placed[:-1]:
         tap_strip(ring_x0, ring_x1, ys, kind)
     tap_strip(ring_x0, ring_x1, y0, kind)
     tap_strip(ring_x0, ring_x1, y, kind)
     tap_column(ring_x0, y0, y + 0.5, kind)
     tap_column(ring_x1 - 0.5, y0, y + 0.5, kind)
-    line(tie, y0 + 0.25, ring_x0 + 0.3)
+    if tie in LOCAL:
+        pins[tie].append(y0 + 0.25)
+    else:
+        line(tie, y0 + 0.25, ring_x0 + 0.3)
     if kind == "p":
         rect("nwell", ring_x0 - 0.2, y0 - 0.2, ring_x1 + 0.2, y + 0.7)
     return y + 0.5
@@ -561,7 +597,7 @@ for net in SHIELDED:
     shields.append(f"shield{len(shields)}")
     order += [net, shields[-1]]
 for net in nets:
-    if net not in order and net not in EAST and net != "vdd":
+    if net not in order and net not in EAST and net not in LOCAL and net != "vdd":
         order.append(net)
 order.append("vdd")
 
@@ -572,6 +608,9 @@ for net in reversed(order):
     track_x[net] = x + width / 2
     x += width + TRACK_SPACE
 X0 = x + 3.0
+for net, matched in LOCAL.items():
+    kind, wf, l, islands, gate, sd = device_rows(matched)[0]
+    spine_x[net] = strip_centre(islands, l, net, X0)
 print(f"{len(order)} tracks, blocks start at x = {X0:.2f} um")
 
 # Resistor section, inside a substrate ring
@@ -605,6 +644,14 @@ for name, tie in OWN_WELLS_TOP:
     y = group([name], "p", tie, X0, y + 3.0)
 y = group(PMOS_ORDER, "p", "vdd", X0, y + 3.0)
 print(f"transistor groups up to y = {y:.1f} um")
+
+# Spines of the local nets
+for net in LOCAL:
+    ys = sorted(pins[net])
+    rect("met2", spine_x[net] - 0.16, ys[0] - 0.16, spine_x[net] + 0.16, ys[-1] + 0.16)
+    for py in ys:
+        via1(spine_x[net], py)
+    print(f"spine {net}: x = {spine_x[net]:.2f} um, {len(ys)} pins from y = {ys[0]:.1f} to {ys[-1]:.1f} um")
 
 # Tracks and their taps
 east_x = top.dbbox().right + 3.0

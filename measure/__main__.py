@@ -300,6 +300,9 @@ def coupling_bench(folder):
     print(f"reading the core from {path}")
     report("in_csa_out_ff", 1e15 * coupling.between(path, "core", "in", "csa_out"))
     report("cr_csa_out_ff", 1e15 * coupling.between(path, "core", "cr", "csa_out"))
+    # The lone cascode sources are poles of the FCS loop at 0.1 nA (R14 of the design review)
+    report("d1_ff", 1e15 * coupling.total(path, "core", "xfcs_d1"))
+    report("p1_ff", 1e15 * coupling.total(path, "core", "xfcs_p1"))
 
 
 BENCHES = {

@@ -42,19 +42,30 @@ def subcircuit(path, name):
     raise MeasureError(f"{path}: no subcircuit {name}")
 
 
+def capacitors(path, cell, *names):
+    """Capacitor lines of one subcircuit, after checking that each named net is there."""
+    ports, body = subcircuit(path, cell)
+    nets = set(ports)
+    for fields in body:
+        nets.update(fields[1:3])
+    for net in names:
+        if net not in nets:
+            raise MeasureError(f"{path}: no net {net} in {cell}")
+    found = [fields for fields in body if fields[0][0].lower() == "c" and len(fields) >= 4]
+    if not found:
+        raise MeasureError(f"{path}: {cell} holds no capacitors, so it is not an extracted netlist")
+    return found
+
+
+def total(path, cell, net):
+    """Sum of the extracted capacitors on one net to every other net, in farads."""
+    return sum(farads(fields[3]) for fields in capacitors(path, cell, net) if net in fields[1:3])
+
+
 def between(path, cell, net_a, net_b):
     """Sum of the capacitors from net_a to net_b in one subcircuit, in farads.
 
     Both nets must be there, and the subcircuit must hold capacitors, or it is no extraction.
     """
-    ports, body = subcircuit(path, cell)
-    nets = set(ports)
-    for fields in body:
-        nets.update(fields[1:3])
-    for net in (net_a, net_b):
-        if net not in nets:
-            raise MeasureError(f"{path}: no net {net} in {cell}")
-    capacitors = [fields for fields in body if fields[0][0].lower() == "c" and len(fields) >= 4]
-    if not capacitors:
-        raise MeasureError(f"{path}: {cell} holds no capacitors, so it is not an extracted netlist")
-    return sum(farads(fields[3]) for fields in capacitors if {fields[1], fields[2]} == {net_a, net_b})
+    found = capacitors(path, cell, net_a, net_b)
+    return sum(farads(fields[3]) for fields in found if {fields[1], fields[2]} == {net_a, net_b})

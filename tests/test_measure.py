@@ -205,6 +205,18 @@ def test_coupling_adds_both_orders_in_its_own_cell(tmp_path):
     assert coupling.between(path, "core", "csa_out", "cr") == pytest.approx(20e-15)
 
 
+def test_total_capacitance_counts_every_neighbour_once(tmp_path):
+    path = write_netlist(tmp_path, EXTRACTED)
+    assert coupling.total(path, "core", "in") == pytest.approx(102.5e-15)
+    assert coupling.total(path, "core", "cr") == pytest.approx(20e-15)
+
+
+def test_total_capacitance_of_an_absent_net_fails(tmp_path):
+    path = write_netlist(tmp_path, EXTRACTED)
+    with pytest.raises(MeasureError, match="no net xfcs_d1"):
+        coupling.total(path, "core", "xfcs_d1")
+
+
 def test_coupling_reads_continued_lines(tmp_path):
     path = write_netlist(tmp_path, EXTRACTED)
     assert coupling.between(path, "core", "vss", "in") == pytest.approx(100e-15)
