@@ -10,9 +10,10 @@ XRSA s4 rm vss sky130_fd_pr__res_high_po w=0.35 l=149.565 $ part of Rs kept duri
 XRSB rm rt vss sky130_fd_pr__res_high_po w=0.35 l=1855.59 $ Rs = 2 Mohm with B = 100 keeps M4 near 100 nA at 1 nA of leakage
 XSB rm bst_b rt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost shorts 90% of Rs
 XEN rt cd_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens Rs in push mode
-* Tie y to x through a capacitor about the size of the x load, because the follower pole sits near the
-* unity crossing of the local loop y -> x -> M3 -> y; the feed-forward path caps the follower lag near 20 deg.
-XCFF y x sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1 $ 0.4 pF, near the 0.4 pF of gate on x
+* Tie y to x through a capacitor, because the follower pole sits near the unity crossing of the local
+* loop y -> x -> M3 -> y; the feed-forward path caps the follower lag. Half the x load is enough
+* once the boosted follower runs at 560 nA.
+XCFF y x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: larger puts its right-half-plane zero gm3/CFF near the boosted crossing
 XM1 d1 x vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 8 um2 for about 4% pair mismatch
 * Cascode M1 and the M2 units from the one gate vnc at the same current density, so that both drains
 * sit at one level below V* and vref at every corner.

@@ -66,15 +66,19 @@ XMPA9 qa9 ia vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.
 * follower bias, 20 nA and 200 nA boosted
 XMFB1 x iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA puts the x pole ten times above the loop crossover
 XSFB9 x bst_p qf9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
-XMFB9 qf9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ 180 nA more for the boosted loop
+XMFB9 qf9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=54 ad=15.66 as=15.66 pd=139.32 ps=139.32 $ 540 nA more: at 180 nA the boosted follower loop had 41 deg at ss_cold
 XMPFB1 xp iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA for the push follower
 XSPFB9 xp bst_p qp9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
-XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ 180 nA more for the boosted loop
+XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=108 l=1 nf=108 ad=31.32 as=31.32 pd=278.64 ps=278.64 $ 1.08 uA more: the xp pole above the boosted follower loop at ss_cold
 
-* push follower loop load
-* XCFFP also couples xp back into yp, against XM3P, which puts a right-half-plane zero at gm3/CFF.
-* Without more capacitance on yp the loop through XMFP crossed near that zero, at 33 to 45 deg.
-XCYP yp vdd sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, moves the crossover well below the zero
+* follower loop loads
+* XCFF and XCFFP also couple x back into y and xp into yp, against M3 and XM3P, which puts a
+* right-half-plane zero at gm3/CFF. Without more capacitance on y and yp the loops through the
+* followers crossed near that zero. The load also slows the current mirror inside the main loop,
+* which at 0.1 nA and boost needs it small, so each node gets a fraction of a picofarad, with a
+* stronger boosted follower and a smaller XCFF in the core.
+XCY y vss sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 $ 0.375 pF: more slows the mirror inside the boosted main loop at 0.1 nA and tt
+XCYP yp vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, the push follower loop near 54 deg at ss_cold
 
 * cascode gates
 * Take both gates from 1 uA diodes at a fixed density, so that the M1 and M2 drains sit about 0.3 V

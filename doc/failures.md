@@ -145,3 +145,22 @@ is off, so the lone node leaves sleep at its copy's level and an idle half bleed
 pull half beside M1 and the lone drains on the tracks nearest the devices: `p1` 31.8 fF and `d1`
 20.5 fF. The wakeup bench at tt on the extracted core then read 17.66 us (`signoff sim` of
 commit 6e6dae4).
+
+## The boosted follower loops lost their margin at ss_cold
+With the production trim at ss_cold (Iadj codes 0 and 2), the stability bench on the schematic read
+41.4 deg for the pull follower loop (0.1 nA, boost) and 34.0 deg for the push one, and 31 to 35 deg
+on the extracted core. On the extracted core at tt the boosted FCS loop at 0.1 nA also fell to
+31 deg while `d1` held 54 fF (see the wake-up entry above).
+Attempts, each a `signoff sim` of the stability bench at ss_cold on the schematic:
+1. Boosted follower sinks three times larger (540 nA more): push 42.7 deg, but the pull loop fell
+   to 38.7 deg at 1 nA, whose crossing moved up towards the right-half-plane zero of XCFF.
+2. The same with 2 pF on `yp`: push 36.5 deg. The load on `yp` slows the current mirror inside
+   the main loop at 0.1 nA.
+3. 1 pF from `y` to vss, and 0.5 pF on `yp` in place of 1 pF: pull 64.1 deg, push 46.2 deg.
+4. As 3 with the push follower's boosted sink at 1.08 uA: pull 64.1 deg, push 53.6 deg.
+Fix: the fourth, in the FCS bias cell. Boost lasts 5 us, so the larger sinks cost no active power.
+The fourth attempt left the pull half's boosted FCS loop at 0.1 nA with 39.2 deg at tt on the
+extracted core: the 1 pF on `y` slowed the M3 mirror inside the main loop, whose crossing at tt
+(Iadj code 9) lies near 23 kHz. Loads between 0 and 1 pF on `y` and 0.1 to 0.4 pF for XCFF were
+run on the extracted core at tt and ss_cold. The sources now hold 0.375 pF on `y`, 0.5 pF on
+`yp` and 0.2 pF for XCFF, which read 46.6 deg at tt and 54.0 deg at ss_cold in those runs.
