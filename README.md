@@ -27,65 +27,20 @@ boosted.
 
 ## Results
 
-Every figure below comes from the schematic (made before the core was drawn) and was made by the clean-clone
-CI run (`bash .ci/run` with an empty HOME) of commit 41b7273 on 2026-12-23, whose `signoff run`
-ended SIGNOFF OPEN. Rows are judged at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high)
-and ff_hot (1.98 V, 70 C, res and cap low). A wake-up time of 44.99 us is the length of the trace:
-the baseline had not settled by its end.
+RESULTS_TABLE
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Charge gain of the whole channel after wake-up, typical corner | at least 35, at most 75 | 52.02 | mV/fC | tt | 52.02 | 52.02 | met on the schematic |
-| Charge gain of the whole channel after wake-up | at least 35, at most 75 | 31.93 | mV/fC | ss_cold | 31.93 | 57.17 | missed on the schematic |
-| ENC at 20 pF, +/-1 nA leakage, from .noise over the charge gain | at most 400 | 383.2 | e | ss_cold | 270.6 | 383.2 | met on the schematic |
-| Peaking time, 1.5 us within 25 percent | at least 1.125, at most 1.875 | 1.535 | us | ss_cold | 1.481 | 1.535 | met on the schematic |
-| Integral nonlinearity over 1000 to 20000 e, of full scale | at most 0.5 | 3.639 | % | ss_cold | 0.01949 | 3.639 | missed on the schematic |
-| Undershoot after 20000 e at +/-1 nA, comdir set and Iadj trimmed, of peak | at most 2 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Undershoot as above, fixed-seed mismatch run | at most 2 | 0.2655 | % | tt sample 7 | 0 | 0.2655 | met on the schematic |
-| Power-down release to settled baseline (5 mV) with ready raised | at most 40 | 44.99 | us | tt | 44.99 | 44.99 | missed on the schematic |
-| Active power | at most 6 | 3.436 | mW | tt | 3.436 | 3.436 | met on the schematic |
-| Supply current in power-down | at most 5 | 0.8706 | uA | tt | 0.8706 | 0.8706 | met on the schematic |
-| ENC at 20 pF, typical corner (stretch) | at most 250 | 270.6 | e | tt | 270.6 | 270.6 | missed on the schematic (stretch) |
-| Wake-up time (stretch) | at most 15 | 44.99 | us | tt | 44.99 | 44.99 | missed on the schematic (stretch) |
-| ENC slope against detector capacitance, 5 to 30 pF (recorded) | no limit | 5.513 | e/pF | tt | 5.513 | 9.378 | measured on the schematic (stretch) |
-| CSA loop phase margin, 5 to 30 pF detector, hold switch open and closed | at least 45 | 73.05 | deg | ss_cold | 73.05 | 83.87 | met on the schematic |
-| FCS reset loop phase margin, both halves, 0.1 and 1 nA, nominal and boosted Iadj | at least 45 | 62.22 | deg | ff_hot | 62.22 | 65.23 | met on the schematic |
-| Phase margin of each shaper integrator loop | at least 45 | 74.65 | deg | ff_hot | 74.65 | 86.1 | met on the schematic |
-| Buffer phase margin into the 5 pF sampling capacitor | at least 45 | 75.99 | deg | ff_hot | 75.99 | 81.53 | met on the schematic |
-| Cold start: supply ramp to settled baseline (5 mV) with ready raised | at most 100 | 69.4 | us | ss_cold | 26.75 | 69.4 | met on the schematic |
-| Model ENC against the transistors' ENC | at most 10 |  | % |  |  |  | not measured |
-| Self-checking sequencer bench: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Icarus reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routed sequencer: DRC violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Power-down release to settled baseline (5 mV) with ready raised, fixed-seed mismatch run | at most 40 | 44.99 | us | tt sample 1 | 44.99 | 44.99 | missed on the schematic |
+## Production trim
 
-The channel meets its function at the typical corner: 52.0 mV/fC after a wake-up by its
-sequencer, 271 e at 20 pF and 1.48 us peaking. The rows still missed are listed in
-`signoff/pending` with their best figures. At ss_cold the pull-mode CSA output sits too low for
-the output-leg sink, which costs the gain and linearity there, and in push mode the baseline at
-`out` needs longer than 40 us to settle after the boosted reset ends.
-
-### Figures since the repairs of the first channel
-
-The table above is from commit 41b7273. After the CSA headroom, FCS and trim repairs, the
-clean-clone CI run of commit 5aebbc9 on 2026-12-23 (schematic) ended SIGNOFF OPEN with 15 of 22
-rows met: function 45.6 mV/fC and wakeup 32.1 us at ss_cold, wakeup_mismatch 14.74 us in every
-sample, ENC 248.4 e at tt with the trimmed codes, and INL 4.07 % at ss_cold with the trimmed Iadj
-code (missed, in `signoff/pending`). In the same run `signoff/core.toml` passed DRC and
-extraction and stood open on LVS and core_enc.
-
-The drawn core (`make layout`, `layout/core.py`) follows the repaired netlist. Its 93 devices
-and 28 ports match the schematic in LVS, KLayout and Magic find no DRC error, and the cell is
-243.7 by 678.7 um (`signoff run signoff/core.toml --only drc,lvs,pex`). Both configurations now
-simulate the core from its Magic extraction. The hold switches carry grounded columns over their
-gates, which keep their `in` and `csa_out` fingers apart. The coupling bench of signoff/core.toml
-reads 2.2 fF from `in` to `csa_out` in the extraction, against 20.5 fF from `cr` to `csa_out` over
-the ten C2 units, so the wiring moves the pole-zero ratio by about 0.2 %. With the extracted core
-and the trimmed codes, core_enc is 258.9 e at tt, 255.5 e at ss_cold and 285.3 e at ff_hot, each
-from one `signoff sim signoff/core.toml noise --corner CORNER --samples 0` run. A whole
-`signoff run` of either configuration has not been made on this layout.
+Every bench whose figure depends on a code first runs the production trim (`benches/trim.inc`) on
+its own mismatch sample, and prints the codes it ran at. The tau code is bisected for a 1.5 us
+peak after 10000 e at 27 C, at the corner's process and supply, as a tester at room temperature
+would set it, and is then held at the bench's own temperature. The Iadj code is trimmed at the
+operating temperature for each leakage sign, with the detector's leakage at +1 nA (comdir low)
+and -1 nA (comdir high): it is bisected for the CSA output level nearest half the supply, which
+falls with the code on the pull half and rises with it on the push half, and is then stepped down
+while the reset's decay time tau_f is short of 20 us. A trim error fails the bench when code 0 is
+still short. The Iadj search reads the CSA output, an inner net with no pin: on silicon it needs a
+test path to that net, which is not built yet and stands in `signoff/pending` (`trim-access`).
 
 ## Quick start
 
@@ -98,8 +53,15 @@ it needs with pip.
 | `make sim` | runs every bench of the whole channel at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the measurement tests, the build, `signoff run` on each configuration, and the pending list |
 
-`make dr7` prints the CSA output level at +10 and +50 pA in both comdir settings. `make layout`
-draws the core into build/layout/core.gds, and `make plot` redraws its picture, doc/layout_core.png.
+`make layout` draws the core into build/layout/core.gds, `make extract` extracts it with Magic
+through `signoff extract` and merges Magic's per-finger devices back into the schematic's
+multi-finger ones (build/extracted/core_fingers.spice, which both configurations simulate), and
+`make plot` redraws its picture, doc/layout_core.png. `make dr7` prints the CSA output level at
++10 and +50 pA in both comdir settings. The runs too long or too narrow for CI are make targets
+whose results stand in doc/records.md (`make dr4`, `make dr7-train`, `make dr10`, `make dr11`)
+and doc/crossings.md (`make crossings`).
+
+![The drawn core: CSA input device, cascodes and sinks, hold switches, FCS and the MIM array of Cf and C2](doc/layout_core.png)
 
 ## Sign-off
 
@@ -149,18 +111,15 @@ normal operating point before the hold switch opens. `pd` high returns to SLEEP 
 | `benches/` | one ngspice deck a bench, the bench detector and harness, the runner and the stability bench |
 | `measure/` | peaking time, ENC integral, INL fit and settling time, used by the benches |
 | `tests/` | tests of the measurement scripts on analytic CR-RC^4 pulses (`tests/cases/` holds the inputs and their generator) |
-| `layout/` | the drawn core (a klayout.db script) and the generator of its picture |
+| `layout/` | the drawn core (a klayout.db script), the finger merge of its extraction and the generator of its picture |
 | `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
-| `doc/` | the design review table, the design failures met so far and the picture of the core layout |
+| `records/`, `crossings/` | configurations and a summary script for the recorded runs outside CI |
+| `doc/` | the design review table, the design failures met so far, the records, the crossings and the picture of the core layout |
 
 Every bench drives the channel through the bench detector: 20 pF, a leakage source of +1 or -1 nA
 with comdir set to match, and a 52 Mohm resistor through 1 nF for the detector's shot noise. Its
 capacitor starts at the awake level of `in`, which the runner takes from a first operating-point
 pass. Charge enters through a 100 fF test capacitor driven with 10 ns edges, and `out` drives 5 pF.
-Every bench whose figure depends on the tau or Iadj code first runs the production trim on the
-same mismatch sample. The tau code is bisected for a 1.5 us peak at 27 C, as a tester would set
-it, and the Iadj code is searched at the operating temperature for each leakage sign, for the
-fastest reset whose tau_f still reaches 20 us. Each bench prints the codes it ran at.
-The channel is simulated with junction areas on every device. The core is drawn, so its schematic
-carries no estimated wire loads. Both configurations simulate the core from its Magic extraction,
-and the other blocks still carry their estimated loads.
+The channel is simulated with junction areas on every device. The drawn core carries no estimated
+wire loads: both configurations simulate it from its extraction. The other blocks still carry
+their estimated loads until they are drawn.
