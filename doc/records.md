@@ -106,3 +106,25 @@ ss_cold. A copy of the deck swept from 0.2 to 1.62 V once (not kept) followed wi
 0.54 V up to the supply, and the output collapsed to zero between 0.40 and 0.38 V. The sweep is static, so it
 says nothing of slewing into the 5 pF load. The same deck at the four crossings is in the
 crossings record.
+
+## Wake-up at the ends of the Iadj range
+
+`make dr11` runs the wakeup bench at the typical corner through
+`signoff sim records/adapulse.toml wakeup_iadj1` and `wakeup_iadj15` (`--samples 0 -j 1`). Each
+runs the production trim for the tau code, then holds the Iadj code at 1 or at 15 for both
+leakage signs (`iadj=N` beside `--codes` in `benches/run.py`), and wakes the channel from its
+long-sleep level with the sequencer. DR11 of the design review feared a level step of 35 to 57 mV
+at the CSA output when boost ends, which the target at `out` hides only if the baseline settles
+before `ready`. The run of commit ee79221, on the schematic core, took about 7 minutes on one core.
+
+| Figure | Iadj code 1 | Iadj code 15 |
+|---|---|---|
+| Tau code (trimmed) | 2 | 2 |
+| `ready` after release | 14.74 us | 14.74 us |
+| Baseline within 5 mV, +1 nA, pull half | 11.94 us | 11.66 us |
+| Baseline within 5 mV, -1 nA, push half | 13.69 us | 18.08 us |
+| Wake-up time (the later of the two and `ready`) | 14.74 us | 18.08 us |
+| I0 on `cr` over I0 on `in` at `ready`, push half | 10.091 | 10.091 |
+
+Both ends meet the 40 us limit. At code 15 on the push half the baseline settles 3.3 us after
+`ready`, so the stretch limit of 15 us is missed there, as it is at the trimmed codes.
