@@ -46,14 +46,23 @@ plot: layout
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-# Run sign-off on every configuration
+# Run sign-off on every configuration, all at once, then print each run's output and time
 signoff: deps rtl layout extract
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); \
+	    signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    echo $$(( $$(date +%s) - start )) > build/logs/$$name.seconds ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  start=$$(date +%s); \
-	  signoff run $$config || status=1; \
-	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	  echo "== $$config took $$(cat build/logs/$$name.seconds) s"; \
 	done; exit $$status
 
 # Print the open items

@@ -27,7 +27,59 @@ boosted.
 
 ## Results
 
-RESULTS_TABLE
+The extracted figures come from the clean-clone CI run (`bash .ci/run` with an empty HOME) of
+commit 95cebb0 on 2026-12-23, in which `signoff run` simulated the core from its own extraction
+(build/extracted/core_fingers.spice) beside the schematics of the other blocks. The schematic
+figures come from `signoff sim signoff/adapulse.toml BENCH --corner tt,ss_cold,ff_hot --samples 0
+--schematic` for each bench, and `--corner tt --samples 10 --schematic` for the two mismatch rows,
+on commit ee79221 the same day, whose circuits are those of 95cebb0. Corners: tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, res and cap high), ff_hot (1.98 V, 70 C, res and cap low). Each cell gives
+tt / ss_cold / ff_hot, or the worst sample of the ten.
+
+| Row | Limit | Unit | Extracted core | Schematic | Status on the extracted core |
+|---|---|---|---|---|---|
+| Charge gain after wake-up, typical corner | 35 to 75 | mV/fC | 49.85 | 51.22 | met |
+| Charge gain after wake-up | 35 to 75 | mV/fC | 49.85 / 44.19 / 52.43 | 51.22 / 45.21 / 56.84 | met |
+| ENC at 20 pF, +/-1 nA | at most 400 | e | 253.2 / 241.3 / 275.9 | 248.3 / 236.9 / 270.0 | met |
+| Peaking time | 1.125 to 1.875 | us | 1.509 / 1.546 / 1.527 | 1.486 / 1.527 / 1.504 | met |
+| Integral nonlinearity, 1000 to 20000 e | at most 0.5 | % | 0.0077 / 0.0077 / 0.0214 | 0.0098 / 0.0113 / 0.0247 | met |
+| Undershoot after 20000 e at +/-1 nA | at most 2 | % | 0 / 0 / 0 | 0 / 0 / 0 | met |
+| Undershoot, ten mismatch samples at tt | at most 2 | % | 0.0263 (sample 4) | 0.0785 (sample 10) | met |
+| Power-down release to settled baseline | at most 40 | us | 15.61 / 20.47 / 20.85 | 14.74 / 16.86 / 16.26 | met |
+| The same, ten mismatch samples at tt | at most 40 | us | 19.28 (sample 7), least 14.74 | 14.74 in every sample | met |
+| Active power, tt | at most 6 | mW | 3.471 | 3.471 | met |
+| Supply current in power-down, tt | at most 5 | uA | 0.8912 | 0.8907 | met |
+| CSA loop phase margin | at least 45 | deg | 80.65 / 75.67 / 79.31 | 79.34 / 73.92 / 78.35 | met |
+| FCS loops phase margin (reset and followers, both halves, 0.1 and 1 nA, boost on and off) | at least 45 | deg | 46.58 / 54.02 / 52.88 | 51.09 / 53.56 / 50.15 | met |
+| Shaper integrator loops phase margin | at least 45 | deg | 82.8 / 85.43 / 77.99 | 82.8 / 85.43 / 77.99 | met |
+| Buffer phase margin into 5 pF | at least 45 | deg | 79.06 / 81.47 / 76.03 | 79.06 / 81.47 / 76.04 | met |
+| Cold start: supply ramp to settled baseline | at most 100 | us | 26.75 / 26.75 / 33.25 | 26.75 / 26.75 / 28.38 | met |
+| ENC at 20 pF, tt (stretch) | at most 250 | e | 253.2 | 248.3 | missed (stretch; met on the schematic) |
+| Wake-up time (stretch) | at most 15 | us | 15.61 / 20.47 / 20.85 | 14.74 / 16.86 / 16.26 | missed (stretch) |
+| ENC slope, 5 to 30 pF (recorded) | none | e/pF | 4.709 / 4.137 / 5.587 | 4.711 / 4.136 / 5.588 | recorded |
+| Core alone: ENC at 20 pF (core_enc) | at most 400 | e | 251.9 / 240.3 / 274.3 | the ENC row above | open: met beside the other blocks' schematics, which are not drawn yet (pending) |
+| Core alone: extracted in to csa_out (project row) | at most 3 | fF | 2.215 | none | met |
+| Core alone: extracted capacitance on d1 and p1 (project rows) | at most 5 and 10 | fF | 2.609 and 8.618 | none | met |
+| Model ENC against the transistors' ENC | at most 10 | % | not built | not built | pending |
+| Sequencer bench, reset test, routed DRC, setup and hold slack | 0, 0, 0, at least 0 | | not built | not built | pending |
+
+The codes each bench ran at: tau code 2, 0 and 5 at tt, ss_cold and ff_hot, and Iadj codes 9 and
+7 (tt), 0 and 2 (ss_cold), 15 and 11 (ff_hot) for +1 and -1 nA, each trimmed inside the bench.
+
+Planted faults, each a patch that the sign-off run applies to a copy: the hold switch driven
+inverted (`tests/faults/hold_inverted.patch`, which function_tt must catch) and one M2 unit's drain
+of each half on its gate net in the drawing (`tests/faults/layout_m2_drain.patch`, which LVS must
+catch). In the CI run of commit 95cebb0 the layout fault was caught. The logic fault then patched
+the drawn core and voided its extraction. It now patches the CSA bias cell, which is not drawn, and
+`signoff run signoff/adapulse.toml --only faults` on the commit that moved it stopped the function
+bench with a trim error, which the sign-off does not count as a caught fault: it stands in
+`signoff/pending` as a listed miss. In that CI run `signoff run signoff/core.toml` ended SIGNOFF
+OPEN (DRC, LVS, extraction and the layout fault passed, core_enc open on the undrawn blocks), and
+`signoff run signoff/adapulse.toml` ended SIGNOFF FAIL on pending rows that had nothing under them
+(since removed) and on the logic fault; every row of the table above was met in it.
+
+The drawn core (`layout/core.py`) holds 106 devices after the finger merge, its ports and devices
+match the schematic in LVS, KLayout and Magic find no DRC error, and the cell is 238.8 by 691.3 um.
 
 ## Production trim
 
