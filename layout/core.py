@@ -91,8 +91,9 @@ MIM_IN_GAP = 4.0
 MIM_FF = [("XCFF", 10, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
 
 # Groups of rows: substrate ring for NMOS, n-well ring for PMOS
-# Rows on in, csa_out and cr gather at the top of the NMOS group and the bottom of the PMOS
-# group, on either side of the MIM array, which keeps those three tracks short.
+# Rows on in, csa_out and cr gather at the top of the NMOS group and near the bottom of the PMOS
+# group, on either side of the MIM array, which keeps those three tracks short. M1P and its join
+# switches come first in the PMOS group, right above XMC1P's well, for the short p1 spine.
 NMOS_ORDER = ["XMS1", "XSW1F", "XMS1F", "XMS2", "XMS2F", "XM3", "XMF", "XPY", "XPX", "XENP", "XSBP",
               "XMFP", "XCLY", "XCLX", "XHCC", "XM4P", "XMN2C", "XSW2F", "XMC2F",
               "XJN1", "XJN2", "pair_n", "XMC1F", "array_i0", "XHCN", "XHDN", "XHN"]
@@ -426,7 +427,7 @@ def group(names, kind, tie, x0, y0):
         if index_row < len(rows) - 1:
             y += 0.5 + 0.3
     ring_x0 = min(low for low, _ in extent) - 2.0
-    ring_x1 = max(max(high for _, high in extent), x0 + width if len(extent) > 1 else 0.0) + 2.5
+    ring_x1 = max(high for _, high in extent) + 2.5
     for ys in placed[:-1]:
         tap_strip(ring_x0, ring_x1, ys, kind)
     tap_strip(ring_x0, ring_x1, y0, kind)

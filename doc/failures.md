@@ -164,3 +164,18 @@ extracted core: the 1 pF on `y` slowed the M3 mirror inside the main loop, whose
 (Iadj code 9) lies near 23 kHz. Loads between 0 and 1 pF on `y` and 0.1 to 0.4 pF for XCFF were
 run on the extracted core at tt and ss_cold. The sources now hold 0.375 pF on `y`, 0.5 pF on
 `yp` and 0.2 pF for XCFF, which read 46.6 deg at tt and 54.0 deg at ss_cold in those runs.
+
+## Open: the planted hold fault voided the extraction, then stopped at the trim
+In the clean-clone CI run of commit 95cebb0 the hold-inverted fault still patched the hold switch
+in analog/csa.spice. That cell is drawn now, so its copy no longer matched the extraction and
+function_tt gave no value. The patch now inverts the hold drive in the CSA bias cell, which is not
+drawn. `signoff run signoff/adapulse.toml --only faults` on commit 57b5601 then stopped the
+function bench with a trim error (no Iadj code reaches its target with the switch inverted), and
+the sign-off counts no value as not caught. It stands in `signoff/pending` as a listed miss until
+a fault that moves the gain with the trim still working is built.
+
+## Open: CI over 30 minutes
+The clean-clone CI run of commit 57b5601 was green but took 1895 s. signoff/adapulse.toml took
+1887 s and signoff/core.toml 1498 s, run side by side on 8 cores. Run one after the other, the
+earlier run of 95cebb0 took 1763 s, and its fault ended in 6 s instead of about 3 minutes. The
+core's noise bench at three corners (814 s alone) repeats the channel's. Not fixed yet.
