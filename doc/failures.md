@@ -3,7 +3,7 @@
 Each entry is a failure met while the channel was designed, with its cause and the fix that is in
 the sources now. Every figure here comes from schematic simulations at the typical corner, in
 the development runs of 2026-12-23 that each entry names, unless it names another corner or the
-extracted core.
+extracted core. The entries headed Open are not fixed yet.
 
 ## The channel never woke: nanoampere bias lines
 In the first whole-channel run, `csa_out` ramped from 0.78 V to 1.64 V after `hold` opened and
