@@ -96,14 +96,17 @@ CROSSING_JOBS ?= 2
 .PHONY: crossings dr4 dr7-train dr10 dr11
 
 # Run each block's shortest bench at the four crossings
-crossings: deps rtl
+# The operating-point bench probes devices by their schematic names, which the flat extraction does
+# not keep, so it runs on the schematic core, whose operating point is the same.
+crossings: deps rtl layout extract
 	@mkdir -p $(RECORDS)/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  echo $$bench $$corner; \
 	done; done | xargs -P $(CROSSING_JOBS) -n 2 sh -c '\
 	  log=$(RECORDS)/crossings/$$0.$$1.log; \
 	  echo "== $$0 at $$1 started"; start=$$(date +%s); \
-	  signoff sim crossings/adapulse.toml $$0 --corner $$1 --samples 0 -j 1 \
+	  view=; [ $$0 = oppoints ] && view=--schematic; \
+	  signoff sim crossings/adapulse.toml $$0 --corner $$1 --samples 0 -j 1 $$view \
 	    --out $(RECORDS)/crossings/$$0.$$1 > $$log 2>&1; status=$$?; \
 	  echo "== $$0 at $$1 exited $$status after $$(( $$(date +%s) - start )) s"; head -n 1 $$log; \
 	  exit $$status'
@@ -120,7 +123,7 @@ dr7-train: deps rtl
 	signoff sim records/adapulse.toml train --corner tt --samples 0 -j 1 --out $(RECORDS)/dr7
 	@grep -E '^(before|after) ' $(RECORDS)/dr7/spec/train/tt/run.log
 
-# Sweep the buffer input at the slow and cold corner
+# Run the wake-up with Iadj held at codes 1 and 15
 dr11: deps rtl
 	@mkdir -p $(RECORDS)
 	@for code in 1 15; do \
@@ -128,6 +131,7 @@ dr11: deps rtl
 	  grep -E '^case wakeup' $(RECORDS)/dr11_$$code/spec/wakeup_iadj$$code/tt/command.log; \
 	done
 
+# Sweep the buffer input at the slow and cold corner
 dr10: deps rtl
 	@mkdir -p $(RECORDS)
 	signoff sim records/adapulse.toml buffer_sweep --corner ss_cold --samples 0 -j 1 --out $(RECORDS)/dr10
