@@ -171,11 +171,12 @@ in analog/csa.spice. That cell is drawn now, so its copy no longer matched the e
 function_tt gave no value. The patch now inverts the hold drive in the CSA bias cell, which is not
 drawn. `signoff run signoff/adapulse.toml --only faults` on commit 57b5601 then stopped the
 function bench with a trim error (no Iadj code reaches its target with the switch inverted), and
-the sign-off counts no value as not caught. It stands in `signoff/pending` as a listed miss until
-a fault that moves the gain with the trim still working is built.
+the sign-off counts no value as not caught. It stays in `signoff/pending` as a listed miss.
 
-## Open: CI over 30 minutes
+## CI over 30 minutes
 The clean-clone CI run of commit 57b5601 was green but took 1895 s. signoff/adapulse.toml took
-1887 s and signoff/core.toml 1498 s, run side by side on 8 cores. Run one after the other, the
-earlier run of 95cebb0 took 1763 s, and its fault ended in 6 s instead of about 3 minutes. The
-core's noise bench at three corners (814 s alone) repeats the channel's. Not fixed yet.
+1887 s and signoff/core.toml 1498 s, run side by side on 8 cores. The core's noise bench took
+1153 to 1480 s a corner there, against 244 to 291 s for the same bench in the channel's run,
+because signoff/core.toml simulated Magic's extraction with one device for each finger.
+Fix: signoff/core.toml simulates the merged extraction (build/extracted/core_fingers.spice) as the
+channel's configuration does, and `signoff run signoff/core.toml` then took 183 s.

@@ -52,23 +52,26 @@ of 20000 e at 10 kHz from 20 us to 4.92 ms. The transient ends 100 us after the 
 CSA output is in range when the output cascode XMC2 and the output-leg sink XMN2C and XMS2 keep
 their VDS above vdsat at every time point.
 
-The run of commit 4837266 took 119 s on one core, with the trim. The trim chose tau code 2 and
-Iadj codes 9 and 7 (push).
+The run of commit 87e0ea6, on the schematic core, took 200 s on one core with the trim, beside
+four other simulations. The trim chose tau code 2 and Iadj codes 9 and 7 (push).
 
 | Figure | Value |
 |---|---|
-| CSA output before the first pulse | 0.63371 V |
-| CSA output 99 us after the last pulse | 0.63391 V |
-| CSA output range over the run | 0.63371 to 0.66446 V |
-| Height of every pulse at the CSA output and at `out` | 30.54 to 30.57 mV and 162.77 to 162.78 mV |
-| Baseline at `out` before the first pulse | 0.954418 V |
-| Baseline at `out` before the last pulse | 0.954407 V |
-| Largest drift of the baseline before a pulse | -0.011 mV |
-| Least VDS less vdsat of XMC2, XMN2C and XMS2 | 0.661, 0.128 and 0.062 V |
+| CSA output before the first pulse | 0.63353 V |
+| CSA output 99 us after the last pulse | 0.63353 V |
+| CSA output range over the run | 0.63353 to 0.66398 V |
+| Height of every pulse at the CSA output and at `out` | 30.44 to 30.45 mV and 162.79 mV |
+| Baseline at `out` before the first pulse | 0.95433 V |
+| Baseline at `out` before the last pulse | 0.95432 V |
+| Largest drift of the baseline before a pulse | -0.015 mV |
+| Least VDS less vdsat of XMC2, XMN2C and XMS2 | 0.661, 0.127 and 0.062 V |
 | CSA output inside its range | yes, at every time point |
 
-The push half holds the CSA output 0.2 mV above its starting level after the first pulse, and the
-level does not move further over the train. The case that DR7 of the design review describes,
+The earlier run of commit 4837266, before the join switches and the follower changes, gave the
+same figures within 0.5 mV.
+
+The push half returns the CSA output to its starting level after every pulse, and the level does
+not move over the train. The case that DR7 of the design review describes,
 where the CSA output rails within about a millisecond, does not occur. Only the push half was run.
 The pull half at +10 pA was not run, because it cannot carry the train's mean current.
 
