@@ -35,7 +35,7 @@ build/layout/core.gds: layout/core.py
 extract: build/extracted/core_fingers.spice
 
 build/extracted/core_fingers.spice: build/layout/core.gds layout/fingers.py analog/core.spice analog/csa.spice analog/fcs.spice
-	signoff extract signoff/core.toml core
+	signoff extract -D core_extracted= signoff/core.toml core
 	$(PYTHON) layout/fingers.py analog/core.spice build/extracted/core.spice $@
 
 # Draw the picture of the core
