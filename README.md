@@ -28,11 +28,12 @@ boosted.
 ## Results
 
 The extracted figures come from the clean-clone CI run (`bash .ci/run` with an empty HOME) of
-commit 95cebb0 on 2026-12-23, in which `signoff run` simulated the core from its own extraction
-(build/extracted/core_fingers.spice) beside the schematics of the other blocks. The schematic
+commit 007ecda on 2026-12-24, in which `signoff run` simulated the core from its own extraction
+(build/extracted/core_fingers.spice) beside the schematics of the other blocks. That run took 1073 s
+on 8 cores: signoff/adapulse.toml 1065 s and signoff/core.toml 214 s, side by side. The schematic
 figures come from `signoff sim signoff/adapulse.toml BENCH --corner tt,ss_cold,ff_hot --samples 0
 --schematic` for each bench, and `--corner tt --samples 10 --schematic` for the two mismatch rows,
-on commit ee79221 the same day, whose circuits are those of 95cebb0. Corners: tt (1.8 V, 27 C),
+on commit ee79221 on 2026-12-23, whose circuits are those of 007ecda. Corners: tt (1.8 V, 27 C),
 ss_cold (1.62 V, 0 C, res and cap high), ff_hot (1.98 V, 70 C, res and cap low). Each cell gives
 tt / ss_cold / ff_hot, or the worst sample of the ten.
 
@@ -57,7 +58,7 @@ tt / ss_cold / ff_hot, or the worst sample of the ten.
 | ENC at 20 pF, tt (stretch) | at most 250 | e | 253.2 | 248.3 | missed (stretch; met on the schematic) |
 | Wake-up time (stretch) | at most 15 | us | 15.61 / 20.47 / 20.85 | 14.74 / 16.86 / 16.26 | missed (stretch) |
 | ENC slope, 5 to 30 pF (recorded) | none | e/pF | 4.709 / 4.137 / 5.587 | 4.711 / 4.136 / 5.588 | recorded |
-| Core alone: ENC at 20 pF (core_enc) | at most 400 | e | 251.9 / 240.3 / 274.3 | the ENC row above | open: met beside the other blocks' schematics, which are not drawn yet (pending) |
+| Core alone: ENC at 20 pF (core_enc) | at most 400 | e | 253.2 / 241.3 / 275.9 | the ENC row above | open: met beside the other blocks' schematics, which are not drawn yet (pending) |
 | Core alone: extracted in to csa_out (project row) | at most 3 | fF | 2.215 | none | met |
 | Core alone: extracted capacitance on d1 and p1 (project rows) | at most 5 and 10 | fF | 2.609 and 8.618 | none | met |
 | Model ENC against the transistors' ENC | at most 10 | % | not built | not built | pending |
@@ -67,16 +68,16 @@ The codes each bench ran at: tau code 2, 0 and 5 at tt, ss_cold and ff_hot, and 
 7 (tt), 0 and 2 (ss_cold), 15 and 11 (ff_hot) for +1 and -1 nA, each trimmed inside the bench.
 
 Planted faults, each a patch that the sign-off run applies to a copy: the hold switch driven
-inverted (`tests/faults/hold_inverted.patch`, which function_tt must catch) and one M2 unit's drain
-of each half on its gate net in the drawing (`tests/faults/layout_m2_drain.patch`, which LVS must
-catch). In the CI run of commit 95cebb0 the layout fault was caught. The logic fault then patched
-the drawn core and voided its extraction. It now patches the CSA bias cell, which is not drawn, and
-`signoff run signoff/adapulse.toml --only faults` on the commit that moved it stopped the function
-bench with a trim error, which the sign-off does not count as a caught fault: it stands in
-`signoff/pending` as a listed miss. In that CI run `signoff run signoff/core.toml` ended SIGNOFF
-OPEN (DRC, LVS, extraction and the layout fault passed, core_enc open on the undrawn blocks), and
-`signoff run signoff/adapulse.toml` ended SIGNOFF FAIL on pending rows that had nothing under them
-(since removed) and on the logic fault; every row of the table above was met in it.
+inverted in the CSA bias cell (`tests/faults/hold_inverted.patch`, which function_tt must catch)
+and one M2 unit's drain of each half on its gate net in the drawing
+(`tests/faults/layout_m2_drain.patch`, which LVS must catch). In the CI run of commit 007ecda the
+layout fault was caught. The hold fault was not: with the switch inverted the Iadj trim finds no
+code and stops the function bench with a trim error, so function_tt gives no value rather than a
+failing one, and the sign-off does not count that as caught. It stands in `signoff/pending` as a
+listed miss. In that run `signoff run signoff/core.toml` ended SIGNOFF OPEN (DRC, LVS, extraction
+and the layout fault passed, core_enc open on the undrawn blocks), and `signoff run
+signoff/adapulse.toml` ended SIGNOFF OPEN (every row of the table above met, the model and
+sequencer rows and the hold fault open).
 
 The drawn core (`layout/core.py`) holds 106 devices after the finger merge, its ports and devices
 match the schematic in LVS, KLayout and Magic find no DRC error, and the cell is 238.8 by 691.3 um.

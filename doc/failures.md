@@ -179,4 +179,5 @@ The clean-clone CI run of commit 57b5601 was green but took 1895 s. signoff/adap
 1153 to 1480 s a corner there, against 244 to 291 s for the same bench in the channel's run,
 because signoff/core.toml simulated Magic's extraction with one device for each finger.
 Fix: signoff/core.toml simulates the merged extraction (build/extracted/core_fingers.spice) as the
-channel's configuration does, and `signoff run signoff/core.toml` then took 183 s.
+channel's configuration does. The clean-clone CI run of commit 007ecda then took 1073 s, with
+214 s for signoff/core.toml.
