@@ -93,7 +93,7 @@ CROSSING_CORNERS := ss_cold_rclow ff_hot_lowv ff_hot_rchigh ss_cold_highv
 CROSSING_BENCHES := inl oppoints pulse buffer_sweep power undershoot
 CROSSING_JOBS ?= 2
 
-.PHONY: crossings dr4 dr7-train dr10 dr11
+.PHONY: crossings dr4 dr7-train dr10 dr11 model-records datasheet-plots
 
 # Run each block's shortest bench at the four crossings
 # The operating-point bench probes devices by their schematic names, which the flat extraction does
@@ -136,3 +136,21 @@ dr10: deps rtl
 	@mkdir -p $(RECORDS)
 	signoff sim records/adapulse.toml buffer_sweep --corner ss_cold --samples 0 -j 1 --out $(RECORDS)/dr10
 	@grep -E '^input ' $(RECORDS)/dr10/spec/buffer_sweep/ss_cold/run.log
+
+# Run the model's records: ENC against detector capacitance and peaking time, the baseline curve
+# and a long pile-up train, beside the noise bench whose ENC slope they are held against
+model-records: deps rtl layout extract
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/adapulse.toml model noise --corner tt --samples 0 -j 2 --out $(RECORDS)/model
+	@grep -E '^(slope_e_pf|enc_e) ' $(RECORDS)/model/spec/noise/tt/post.log
+	$(PYTHON) -m model record $(RECORDS)/model/spec/model/tt/model_parameters.json
+
+# Redraw the datasheet's plots from fresh runs of the model, noise and wake-up benches
+datasheet-plots: deps rtl layout extract
+	@mkdir -p $(RECORDS)/datasheet
+	@for bench in model noise wakeup; do \
+	  signoff sim signoff/adapulse.toml $$bench --corner tt --samples 0 -j 1 --out $(RECORDS)/datasheet/$$bench \
+	    > $(RECORDS)/datasheet/$$bench.log 2>&1 & \
+	done; wait
+	@head -q -n 1 $(RECORDS)/datasheet/model.log $(RECORDS)/datasheet/noise.log $(RECORDS)/datasheet/wakeup.log
+	$(PYTHON) -m records.plots $(RECORDS)/datasheet doc

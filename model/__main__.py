@@ -11,7 +11,7 @@ from scipy.optimize import least_squares
 from measure import enc as measured_enc
 from measure import pulse as measured_pulse
 from measure.waveform import MeasureError, read_wrdata
-from model import blocks, channel, noise, parameters, pileup, shaping
+from model import blocks, channel, noise, parameters, pileup, records, shaping
 
 CHARGE_E = 10000
 INJECT_S = 2.005e-6
@@ -177,9 +177,15 @@ def bench():
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m model")
-    parser.add_argument("command", choices=("bench",))
+    parser.add_argument("command", choices=("bench", "record"))
+    parser.add_argument("parameters", nargs="?", help="parameter file of a model bench run, for record")
     arguments = parser.parse_args()
     try:
+        if arguments.command == "record":
+            if not arguments.parameters:
+                raise MeasureError("record needs the parameter file of a model bench run")
+            records.report(parameters.load(arguments.parameters))
+            return 0
         return bench()
     except (MeasureError, blocks.BlockError, parameters.ParameterError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -6,8 +6,7 @@ from model import noise, shaping
 from model import parameters as parameters_module
 
 
-def enc_terms(parameters, sign, frequency=None, c_det=None, tau_s=None):
-    """ENC^2 in electrons^2 of every term, for the leakage sign pos or neg."""
+def _densities(parameters, sign, frequency=None, c_det=None, tau_s=None):
     values = parameters["signs"][sign]
     frequency = noise.frequencies() if frequency is None else frequency
     celsius, ratio, units = parameters["celsius"], parameters["ratio"], parameters["units"]
@@ -39,7 +38,18 @@ def enc_terms(parameters, sign, frequency=None, c_det=None, tau_s=None):
         "output leg bias line": noise.bias_line(frequency, spectra["line_output_leg"], spectra["feed_output_leg"],
                                                 gm, capacitance),
     }
+    return densities, frequency, tau_s
+
+
+def enc_terms(parameters, sign, **options):
+    """ENC^2 in electrons^2 of every term, for the leakage sign pos or neg."""
+    densities, frequency, tau_s = _densities(parameters, sign, **options)
     return {name: noise.enc_squared(frequency, density, tau_s) for name, density in densities.items()}
+
+
+def input_densities(parameters, sign, frequency):
+    """Input-referred current density in A^2/Hz of every term."""
+    return _densities(parameters, sign, frequency=frequency)[0]
 
 
 def enc(parameters, sign, **options):

@@ -131,3 +131,40 @@ before `ready`. The run of commit ee79221, on the schematic core, took about 7 m
 
 Both ends meet the 40 us limit. At code 15 on the push half the baseline settles 3.3 us after
 `ready`, so the stretch limit of 15 us is missed there, as it is at the trimmed codes.
+
+## Model records
+
+`make model-records` runs the model bench and the noise bench at the typical corner through
+`signoff sim signoff/adapulse.toml model noise --corner tt --samples 0 -j 2`, then
+`python3 -m model record` on the model's parameter file. Every figure in this section except the
+noise bench's comes from the model. The run was made on 2026-12-24 on the working tree of commit
+617b806 with the records module of the next commit, whose circuits and model equations it used.
+It took about 9 minutes beside a sign-off fault run.
+
+The model's ENC at 20 pF is 242.2 e against 253.2 e on the extracted core (4.3 % low), and its slope
+against detector capacitance is 4.48 e/pF against the 4.709 e/pF that the noise bench measured on
+the transistors between 5 and 30 pF in the same run (4.8 % low).
+
+| Detector capacitance | 5 pF | 10 pF | 15 pF | 20 pF | 25 pF | 30 pF |
+|---|---|---|---|---|---|---|
+| ENC at +1 nA (model) | 182.7 e | 199.0 e | 219.2 e | 242.2 e | 267.3 e | 294.0 e |
+
+With every time constant of the shaper scaled together and every noise density held, the ENC at
+20 pF has its minimum near a 1 us peaking time. The channel's 1.5 us costs about 1 % over it and
+leaves the pulse its time for the INL and the pile-up.
+
+| Peaking time | 0.5 us | 0.75 us | 1.0 us | 1.5 us | 2.0 us | 3.0 us |
+|---|---|---|---|---|---|---|
+| ENC at +1 nA, 20 pF (model) | 274.9 e | 249.7 e | 241.5 e | 243.7 e | 255.1 e | 284.8 e |
+
+The baseline at `out` falls by 90.4 mV/nA in both comdir settings, from 0.9545 V at +10 pA to
+0.8644 V at +1 nA with comdir low, and rises to 1.0462 V at -1 nA with comdir high. The model takes
+both lines from operating points of the extracted core at four leakages each. The shift that the
+model's own H(s) predicts, K tau_f / Cf, is 88.0 mV/nA, 3 % under the operating points.
+
+In a 10 kHz Poisson train of 10000 pulses uniform from 1000 to 20000 e (seed 2026), 7.94 % of the
+pulses had a neighbour within the 4.71 us that a pulse takes to fall below 1 % of its peak, against
+8.99 % expected from the rate (the draw sits 2.6 times its spread low). 4.37 % of the pulses were
+read more than 1 % off their own height, and the tails of earlier pulses raised the level under a
+new pulse by 1.38 mV on average. The amplitude error's RMS over all pulses, 49.4 %, is dominated by
+small pulses that sit on large ones.
