@@ -3,7 +3,7 @@
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := function noise pulse inl undershoot wakeup power startup stability
+BENCHES := function noise pulse inl undershoot wakeup power startup stability model sequencer flow
 CORNER ?= tt
 
 .PHONY: all deps rtl layout extract plot pytest signoff pending sim test dr7 clean

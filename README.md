@@ -4,7 +4,9 @@ adapulse is one channel of a 16-channel CdZnTe gamma-spectroscopy readout in SKY
 the charge of one gamma interaction, 1000 to 20000 electrons from a 20 pF pixel with up to 1 nA
 of leakage of either sign, into a positive semi-Gaussian pulse that peaks 1.5 us after the charge
 arrives. The channel sleeps between acquisition frames and a small sequencer wakes it on demand.
-Its figure of merit is the equivalent noise charge at 20 pF.
+Its figure of merit is the equivalent noise charge at 20 pF. The datasheet, `doc/datasheet.md`,
+is the user guide: ports, operating conditions, the wake-up sequence, the trims, the model and the
+results of the last sign-off run with their plots.
 
 ```
                  Cf 100 fF, hold switch
@@ -111,8 +113,9 @@ through `signoff extract` and merges Magic's per-finger devices back into the sc
 multi-finger ones (build/extracted/core_fingers.spice, which both configurations simulate), and
 `make plot` redraws its picture, doc/layout_core.png. `make dr7` prints the CSA output level at
 +10 and +50 pA in both comdir settings. The runs too long or too narrow for CI are make targets
-whose results stand in doc/records.md (`make dr4`, `make dr7-train`, `make dr10`, `make dr11`)
-and doc/crossings.md (`make crossings`).
+whose results stand in doc/records.md (`make dr4`, `make dr7-train`, `make dr10`, `make dr11`,
+`make model-records`) and doc/crossings.md (`make crossings`). `make datasheet-plots` redraws the
+datasheet's plots from fresh runs at the typical corner.
 
 ![The drawn core: CSA input device, cascodes and sinks, hold switches, FCS and the MIM array of Cf and C2](doc/layout_core.png)
 
@@ -161,12 +164,15 @@ normal operating point before the hold switch opens. `pd` high returns to SLEEP 
 |---|---|
 | `analog/` | one SPICE subcircuit a block: `csa`, `fcs` and `core`, `shaper` with `ota`, `buffer`, `bias`, and the top level `adapulse` |
 | `rtl/` | the wake-up sequencer |
+| `verify/` | the sequencer's self-checking testbench, its Icarus reset test and the script that runs both |
+| `flow/` | the sequencer through the OpenROAD flow for sky130hd, timed at the slow and fast corners |
+| `model/` | the model of the channel, its sign-off bench (`python3 -m model bench`) and its records |
 | `benches/` | one ngspice deck a bench, the bench detector and harness, the runner and the stability bench |
 | `measure/` | peaking time, ENC integral, INL fit and settling time, used by the benches |
-| `tests/` | tests of the measurement scripts on analytic CR-RC^4 pulses (`tests/cases/` holds the inputs and their generator) |
+| `tests/` | tests of the measurement scripts on analytic CR-RC^4 pulses, of the model's weighting integrals and parameter file, of the flow's report reader and of the sequencer script (`tests/cases/` holds the inputs), and the planted faults (`tests/faults/`) |
 | `layout/` | the drawn core (a klayout.db script), the finger merge of its extraction and the generator of its picture |
 | `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
-| `records/`, `crossings/` | configurations and a summary script for the recorded runs outside CI |
+| `records/`, `crossings/` | configurations and a summary script for the recorded runs outside CI, the generators of the datasheet's plots and results table |
 | `doc/` | the design review table, the design failures met so far, the records, the crossings and the picture of the core layout |
 
 Every bench drives the channel through the bench detector: 20 pF, a leakage source of +1 or -1 nA

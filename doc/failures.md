@@ -165,6 +165,24 @@ extracted core: the 1 pF on `y` slowed the M3 mirror inside the main loop, whose
 run on the extracted core at tt and ss_cold. The sources now hold 0.375 pF on `y`, 0.5 pF on
 `yp` and 0.2 pF for XCFF, which read 46.6 deg at tt and 54.0 deg at ss_cold in those runs.
 
+## The model's ENC read up to 9 % under the transistors'
+The first cut of the model took tau_s from the peaking time, referred R_cr's noise as a current at
+the first summing node, took each CSA sink alone with its gate on an ideal source, and counted only
+the input device's gate capacitance on `in`. At tt it read 259.2 e against 253.2 e, with R_cr at
+122 e where the noise bench's shares put about 50 e. With R_cr mended it read 7 to 9 % low at the
+three corners (model bench runs of 2026-12-24 on the working tree before commit 617b806).
+Causes: C2 blocks R_cr's noise below the CR corner, so it carries (w tau_s)^2, not 1 + (w tau_s)^2.
+The sinks' gate lines are filtered by 6 and 24 Mohm, so above the filter corner the gate follows
+the source through Cgs and the degeneration no longer holds the sink's noise down; the noise bench
+showed up to 2.2 times the lone sink's noise at 10 kHz. The switches, dummies and FCS cascodes add
+0.35 pF on `in`, and the five equal poles fitted at the peaking time fall 10 % under the real
+transfer below 100 kHz and rise over it near 1 MHz.
+Fix: tau_s and K are fitted to the AC transfer from `in` to `out` between 10 kHz and 3 MHz, each
+group of sinks is simulated with its filtered gate line, the capacitance on `in` is measured on
+copies of every device there, and the later integrators and the first integrator's amplifier got
+terms of their own. The model then read 4.6 to 6.9 % low. The FCS cascodes, the cascode gate
+lines, the amplifiers of integrators 2 to 4 and the buffer are still left out.
+
 ## Open: the planted hold fault voided the extraction, then stopped at the trim
 In the clean-clone CI run of commit 95cebb0 the hold-inverted fault still patched the hold switch
 in analog/csa.spice. That cell is drawn now, so its copy no longer matched the extraction and

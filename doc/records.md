@@ -157,14 +157,14 @@ leaves the pulse its time for the INL and the pile-up.
 |---|---|---|---|---|---|---|
 | ENC at +1 nA, 20 pF (model) | 274.9 e | 249.7 e | 241.5 e | 243.7 e | 255.1 e | 284.8 e |
 
-The baseline at `out` falls by 90.4 mV/nA in both comdir settings, from 0.9545 V at +10 pA to
+The baseline at `out` falls by 91 mV/nA in both comdir settings, from 0.9545 V at +10 pA to
 0.8644 V at +1 nA with comdir low, and rises to 1.0462 V at -1 nA with comdir high. The model takes
 both lines from operating points of the extracted core at four leakages each. The shift that the
 model's own H(s) predicts, K tau_f / Cf, is 88.0 mV/nA, 3 % under the operating points.
 
 In a 10 kHz Poisson train of 10000 pulses uniform from 1000 to 20000 e (seed 2026), 7.94 % of the
 pulses had a neighbour within the 4.71 us that a pulse takes to fall below 1 % of its peak, against
-8.99 % expected from the rate (the draw sits 2.6 times its spread low). 4.37 % of the pulses were
-read more than 1 % off their own height, and the tails of earlier pulses raised the level under a
-new pulse by 1.38 mV on average. The amplitude error's RMS over all pulses, 49.4 %, is dominated by
-small pulses that sit on large ones.
+8.99 % expected from the rate (about two standard deviations of the draw low, from five other
+seeds). 4.37 % of the pulses were read more than 1 % off their own height, and the tails of earlier
+pulses raised the level under a new pulse by 1.38 mV on average. The amplitude error's RMS over all
+pulses, 49.4 %, is dominated by small pulses that sit on large ones.
