@@ -63,23 +63,34 @@ tt / ss_cold / ff_hot, or the worst sample of the ten.
 | Core alone: ENC at 20 pF (core_enc) | at most 400 | e | 253.2 / 241.3 / 275.9 | the ENC row above | open: met beside the other blocks' schematics, which are not drawn yet (pending) |
 | Core alone: extracted in to csa_out (project row) | at most 3 | fF | 2.215 | none | met |
 | Core alone: extracted capacitance on d1 and p1 (project rows) | at most 5 and 10 | fF | 2.609 and 8.618 | none | met |
-| Model ENC against the transistors' ENC | at most 10 | % | not built | not built | pending |
-| Sequencer bench, reset test, routed DRC, setup and hold slack | 0, 0, 0, at least 0 | | not built | not built | pending |
+| Model ENC against the transistors' ENC (model_enc, run of 8a00a73) | at most 10 | % | 5.348 / 4.58 / 6.878 (model 242.2, 232.7, 259.3 e at +1 nA) | none | met |
+| Sequencer bench failures, reset test unknown outputs (run of 8a00a73) | 0, 0 | | 0, 0 | none | met |
+| Routed sequencer DRC, setup and hold slack at the slow and fast corners (run of 8a00a73) | 0, at least 0, at least 0 | , ns, ns | 0, 77.65, 0.1674 | none | met |
 
 The codes each bench ran at: tau code 2, 0 and 5 at tt, ss_cold and ff_hot, and Iadj codes 9 and
 7 (tt), 0 and 2 (ss_cold), 15 and 11 (ff_hot) for +1 and -1 nA, each trimmed inside the bench.
 
-Planted faults, each a patch that the sign-off run applies to a copy: the hold switch driven
-inverted in the CSA bias cell (`tests/faults/hold_inverted.patch`, which function_tt must catch)
-and one M2 unit's drain of each half on its gate net in the drawing
-(`tests/faults/layout_m2_drain.patch`, which LVS must catch). In the CI run of commit 007ecda the
-layout fault was caught. The hold fault was not: with the switch inverted the Iadj trim finds no
-code and stops the function bench with a trim error, so function_tt gives no value rather than a
-failing one, and the sign-off does not count that as caught. It stands in `signoff/pending` as a
-listed miss. In that run `signoff run signoff/core.toml` ended SIGNOFF OPEN (DRC, LVS, extraction
-and the layout fault passed, core_enc open on the undrawn blocks), and `signoff run
-signoff/adapulse.toml` ended SIGNOFF OPEN (every row of the table above met, the model and
-sequencer rows and the hold fault open).
+The model, sequencer and flow rows come from the clean-clone CI run of commit 8a00a73 on
+2026-12-24, which took 1473 s on 8 cores (signoff/adapulse.toml 1460 s and signoff/core.toml
+329 s, side by side) and repeated the worst figure of every other row above.
+
+Planted faults, each a patch that the sign-off run applies to a copy:
+
+| Fault | Patch | Must be caught by | Run of 8a00a73 |
+|---|---|---|---|
+| hold switch driven inverted in the CSA bias cell | `tests/faults/hold_inverted.patch` | function_tt | not caught: listed miss |
+| first integrator's R1 drawn at a tenth of its length, which moves the model's K and baseline | `tests/faults/shaper_r1_short.patch` | function_tt | caught, 21.42 mV/fC |
+| first integrator's feedback capacitor drawn for 2.5 pF | `tests/faults/shaper_cf1_large.patch` | function_tt | added after that run |
+| one M2 unit's drain of each half on its gate net in the drawing | `tests/faults/layout_m2_drain.patch` | LVS of signoff/core.toml | caught |
+| `ready` raised one state early, in SETTLE | `tests/faults/sequencer_ready_early.patch` | sequencer_bench | caught, 4484 failed checks |
+
+With the hold switch inverted the Iadj trim finds no code and stops the function bench with a trim
+error, so function_tt gives no value rather than a failing one, and the sign-off does not count that
+as caught. It stands in `signoff/pending` as a listed miss. `signoff sim signoff/adapulse.toml
+function pulse --corner tt` on a copy with the capacitor fault read 19.36 mV/fC, with the tau trim
+at code 0 and a 1.974 us peak. In the run of 8a00a73 `signoff run signoff/core.toml` ended SIGNOFF
+OPEN (DRC, LVS, extraction and the layout fault passed, core_enc open on the undrawn blocks), and
+`signoff run signoff/adapulse.toml` ended SIGNOFF OPEN (all 22 rows met, the hold fault open).
 
 The drawn core (`layout/core.py`) holds 106 devices after the finger merge, its ports and devices
 match the schematic in LVS, KLayout and Magic find no DRC error, and the cell is 238.8 by 691.3 um.
