@@ -72,7 +72,9 @@ The codes each bench ran at: tau code 2, 0 and 5 at tt, ss_cold and ff_hot, and 
 
 The model, sequencer and flow rows come from the clean-clone CI run of commit 8a00a73 on
 2026-12-24, which took 1473 s on 8 cores (signoff/adapulse.toml 1460 s and signoff/core.toml
-329 s, side by side) and repeated the worst figure of every other row above.
+329 s, side by side) and repeated the worst figure of every other row above. The clean-clone CI run
+of commit 39018ab, which added the capacitor fault below, was green in 1196 s (signoff/adapulse.toml
+1184 s, signoff/core.toml 265 s) with the same rows met and the same faults caught or listed.
 
 Planted faults, each a patch that the sign-off run applies to a copy:
 
@@ -80,7 +82,7 @@ Planted faults, each a patch that the sign-off run applies to a copy:
 |---|---|---|---|
 | hold switch driven inverted in the CSA bias cell | `tests/faults/hold_inverted.patch` | function_tt | not caught: listed miss |
 | first integrator's R1 drawn at a tenth of its length, which moves the model's K and baseline | `tests/faults/shaper_r1_short.patch` | function_tt | caught, 21.42 mV/fC |
-| first integrator's feedback capacitor drawn for 2.5 pF | `tests/faults/shaper_cf1_large.patch` | function_tt | added after that run |
+| first integrator's feedback capacitor drawn for 2.5 pF | `tests/faults/shaper_cf1_large.patch` | function_tt | added after that run; caught, 19.36 mV/fC, in the run of 39018ab |
 | one M2 unit's drain of each half on its gate net in the drawing | `tests/faults/layout_m2_drain.patch` | LVS of signoff/core.toml | caught |
 | `ready` raised one state early, in SETTLE | `tests/faults/sequencer_ready_early.patch` | sequencer_bench | caught, 4484 failed checks |
 

@@ -188,6 +188,12 @@ lines. Its parameters come from block runs of the same corner in the sign-off: t
 resistors at the trimmed code and the capacitance on `in`. The model also gives the baseline against
 leakage in both comdir settings and the pile-up of a 10 kHz Poisson train.
 
+In the CI run of commit 8a00a73 the model's ENC at 20 pF read 4.6 to 6.9 % under the transistors'
+at the three corners and both leakage signs. It leaves out the FCS cascodes, the cascode gate
+lines, the amplifiers of integrators 2 to 4 and the buffer, a few percent of the output noise power in
+the noise bench's shares, so use it for trends and trade-offs and the transistor figures for
+limits.
+
 `make model-records` runs the model bench and the noise bench at the typical corner and prints the
 model's ENC against detector capacitance and peaking time, the baseline curve and a train of 10000
 pulses. Its results stand in doc/records.md.
