@@ -65,11 +65,6 @@ def fit_transfer(frequency, magnitude):
     return float(scale), float(tau_s), float(np.max(np.abs(result.fun)))
 
 
-def low_frequency_gain(frequency, onoise, inoise, high=10e3):
-    chosen = frequency <= high
-    return float(np.median(np.sqrt(onoise[chosen] / inoise[chosen])))
-
-
 def build_parameters(folder, found, corner, celsius):
     """Parameter file contents from the block runs in `folder`."""
     charge = CHARGE_E * shaping.ELECTRON

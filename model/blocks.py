@@ -106,12 +106,11 @@ def input_devices():
 
 def prefixes(netlist):
     """ngspice's prefixes for the nets inside the core's csa and fcs, schematic or flat extraction."""
-    text = Path(netlist).read_text(errors="replace")
-    if re.search(r"^\.subckt\s+fcs\s", text, re.MULTILINE | re.IGNORECASE):
-        return {"$CSA/": "xbench.xchannel.xcore.xcsa.", "$FCS/": "xbench.xchannel.xcore.xfcs."}
-    if re.search(r"\bxfcs_\w", text, re.IGNORECASE):
-        return {"$CSA/": "xbench.xchannel.xcore.xcsa_", "$FCS/": "xbench.xchannel.xcore.xfcs_"}
-    raise BlockError(f"{netlist}: neither an fcs subckt nor flat xfcs_ nets")
+    try:
+        fcs = RUNNER.fcs_prefix(netlist)
+    except RUNNER.BenchError as error:
+        raise BlockError(str(error)) from None
+    return {"$CSA/": fcs.replace("xfcs", "xcsa"), "$FCS/": fcs}
 
 
 def wiring_on_input(netlist):

@@ -44,11 +44,6 @@ def charge_gain(k, tau_f, cf, tau_s):
     return k * tau_f / cf * peak(tau_s)
 
 
-def k_from_gain(gain, tau_f, cf, tau_s):
-    """K of H(s) from the measured charge gain in V/C."""
-    return gain * cf / (tau_f * peak(tau_s))
-
-
 def baseline_per_ampere(k, tau_f, cf):
     """DC shift at the output for each ampere of leakage, K R_f."""
     return k * tau_f / cf

@@ -20,6 +20,13 @@ SIZE = (5.0, 3.2)
 DPI = 110
 
 
+def finish(axes, xlabel, ylabel, title):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=7)
+
+
 def save(figure, target):
     figure.tight_layout()
     figure.savefig(target, dpi=DPI)
@@ -39,10 +46,7 @@ def pulse_plot(model_run, values, target):
     axes.plot((time - start) * 1e6, 1e3 * (traces["out"] - baseline), "k--", linewidth=1,
               label="10000 e, extracted core")
     axes.set_xlim(0, 8)
-    axes.set_xlabel("time after the charge (us)")
-    axes.set_ylabel("out above baseline (mV)")
-    axes.set_title("Pulse at out, +1 nA, 20 pF, typical corner", fontsize=10)
-    axes.legend(fontsize=7)
+    finish(axes, "time after the charge (us)", "out above baseline (mV)", "Pulse at out, +1 nA, 20 pF, typical corner")
     save(figure, target)
 
 
@@ -84,10 +88,7 @@ def enc_plot(noise_run, values, target):
     axes.plot(capacitances, modelled, label="model")
     axes.plot(list(measured), list(measured.values()), "ko", label="extracted core")
     axes.axhline(400, color="r", linewidth=0.8, label="limit at 20 pF")
-    axes.set_xlabel("detector capacitance (pF)")
-    axes.set_ylabel("ENC (e rms)")
-    axes.set_title("ENC at +1 nA, typical corner", fontsize=10)
-    axes.legend(fontsize=7)
+    finish(axes, "detector capacitance (pF)", "ENC (e rms)", "ENC at +1 nA, typical corner")
     save(figure, target)
 
 
@@ -96,10 +97,7 @@ def wakeup_plot(wakeup_run, target):
     for sign, label in (("pos", "+1 nA, comdir low"), ("neg", "-1 nA, comdir high")):
         time, traces = read_wrdata(wakeup_run / f"wakeup_{sign}.dat", ["out", "in", "shot"])
         axes.plot(time * 1e6, traces["out"], label=label)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("out (V)")
-    axes.set_title("Wake-up on the extracted core, typical corner", fontsize=10)
-    axes.legend(fontsize=7)
+    finish(axes, "time (us)", "out (V)", "Wake-up on the extracted core, typical corner")
     save(figure, target)
 
 
@@ -111,10 +109,7 @@ def baseline_plot(values, target):
         points = np.array(values["baseline"][str(comdir)])
         axes.plot(points[:, 0] * 1e9, points[:, 1], "ko", markersize=3)
     axes.plot([], [], "ko", markersize=3, label="operating points, extracted core")
-    axes.set_xlabel("detector leakage (nA)")
-    axes.set_ylabel("baseline at out (V)")
-    axes.set_title("Baseline against leakage, typical corner", fontsize=10)
-    axes.legend(fontsize=7)
+    finish(axes, "detector leakage (nA)", "baseline at out (V)", "Baseline against leakage, typical corner")
     save(figure, target)
 
 

@@ -105,6 +105,10 @@ before the trim can run on silicon.
 
 ## Performance
 
+The plots in this guide come from `make datasheet-plots`, run on 2026-12-24 on the working tree of
+commit 617b806 (the circuits of the sign-off runs below), at the typical corner. Each curve says
+whether it comes from the model or from the extracted core beside the other blocks' schematics.
+
 The pulse at 1000, 10000 and 20000 e comes from the model, beside the pulse of the extracted core
 at 10000 e.
 

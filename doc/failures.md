@@ -183,6 +183,12 @@ copies of every device there, and the later integrators and the first integrator
 terms of their own. The model then read 4.6 to 6.9 % low. The FCS cascodes, the cascode gate
 lines, the amplifiers of integrators 2 to 4 and the buffer are still left out.
 
+## The core's merged netlist entry stopped its own extraction
+Once signoff/core.toml named build/extracted/core_fingers.spice as the core's netlist, `signoff
+extract signoff/core.toml core` refused to run on a clean clone, because that file is made from the
+extraction it was about to write (clean-clone CI of commit 4974244, stopped after 9 s).
+Fix: the entry comes from a [vars] value that `make extract` sets empty.
+
 ## Open: the planted hold fault voided the extraction, then stopped at the trim
 In the clean-clone CI run of commit 95cebb0 the hold-inverted fault still patched the hold switch
 in analog/csa.spice. That cell is drawn now, so its copy no longer matched the extraction and
