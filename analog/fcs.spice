@@ -35,7 +35,7 @@ XCLY y cd_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * push half
 * Shift xp down from yp with an NMOS follower, so that yp sits near vdd and M4P and Rs keep their room at 1.62 V and 0 C.
-XMFP vdd yp xp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ short and wide for a low VGS, leaves M3P and the Iadj source about 0.2 V
+XMFP vdd yp xp vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2 $ weak inversion at its boosted 1.1 uA, so M3P and the Iadj sources keep 0.2 V at zero leakage
 XM3P yp xp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ B = 100 against the M1P unit, set from the operating point
 XM4P yp csa_out s4p vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ weak inversion, 1/gm well below Rs
 XRSAP s4p rmp vss sky130_fd_pr__res_high_po w=0.35 l=199.742 $ part of Rs kept during boost, tau_f near 2.6 us
@@ -81,7 +81,7 @@ XJP2 p1 cd_p p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * Build both sinks from one single-device unit on the shared gate, so that cr carries ten times the in
 * current from the first moment of a wake-up. A stack left its inner nodes charged after sleep.
 * Keep the unit off w=0.42 l=20: that bin returns NaN at ss with a small VDS and stops every operating point.
-XI0IN in i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, 95 to 137 pA on in over the corners
+XI0IN in i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit, 0.52 to 0.78 nA on in over the corners
 * I0 units on cr, each an instance of the in unit
 XI0CA cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit
 XI0CB cr i0_core vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ I0 unit

@@ -58,6 +58,12 @@ XMNA1 y na vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XSNA9 y bst_p qn9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 XMNA9 qn9 na vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ nine more Iadj while boosted, matches Rs/10
 
+* fixed boost floor on the pull half
+* Add a boost current that does not scale with the code. The level trim takes code 0 at ss_cold, and
+* nine times the DAC sum then left the loop as slow as unboosted.
+XSNB y bst_p qnb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
+XMNB qnb iu_core vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ 50 nA, more lowers the margin at 0.1 nA and tt
+
 * Iadj into the push half, times ten during boost
 XMPA1 yp ia vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Iadj sourced into yp
 XSPA9 yp bst_b qa9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
@@ -67,9 +73,9 @@ XMPA9 qa9 ia vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.
 XMFB1 x iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA puts the x pole ten times above the loop crossover
 XSFB9 x bst_p qf9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 XMFB9 qf9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=54 ad=15.66 as=15.66 pd=139.32 ps=139.32 $ 540 nA more: at 180 nA the boosted follower loop had 41 deg at ss_cold
-XMPFB1 xp iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA for the push follower
+XMPFB1 xp iu_core vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ 60 nA puts the xp pole above the push follower loop at zero leakage
 XSPFB9 xp bst_p qp9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
-XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=108 l=1 nf=108 ad=31.32 as=31.32 pd=278.64 ps=278.64 $ 1.08 uA more: the xp pole above the boosted follower loop at ss_cold
+XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=216 l=1 nf=216 ad=62.64 as=62.64 pd=557.28 ps=557.28 $ 2.16 uA more: the xp pole above the boosted follower loop at zero leakage and ff_hot
 
 * follower loop loads
 * XCFF and XCFFP also couple x back into y and xp into yp, against M3 and XM3P, which puts a
@@ -77,8 +83,8 @@ XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=108 l=1 nf=108 ad=31.32 as=
 * followers crossed near that zero. The load also slows the current mirror inside the main loop,
 * which at 0.1 nA and boost needs it small, so each node gets a fraction of a picofarad, with a
 * stronger boosted follower and a smaller XCFF in the core.
-XCY y vss sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 $ 0.375 pF: more slows the mirror inside the boosted main loop at 0.1 nA and tt
-XCYP yp vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, the push follower loop near 54 deg at ss_cold
+XCY y vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: more slows the mirror inside the boosted main loop at 0.1 nA and tt
+XCYP yp vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF: more slows the mirror inside the boosted loop at zero leakage
 
 * cascode gates
 * Take both gates from 1 uA diodes at a fixed density, so that the M1 and M2 drains sit about 0.3 V
@@ -90,7 +96,7 @@ XMVN vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 
 * push-mode floor sink I0
 * Copy the 100 nA line down by width and length. Its error moves only I0, never the ratio of in to cr.
-XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ 100 nA diode, about 115 pA in each unit at tt
+XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 100 nA diode; I0 near 0.6 nA keeps the push mirror fast at zero leakage
 XCLI0 i0_core cd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 
 .ends fcs_bias

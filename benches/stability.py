@@ -166,8 +166,11 @@ class Netlist:
                         found += self.gates_on(model, port, path + ((name, model),))
         return found
 
-    def node_name(self, path, net):
-        """ngspice's name for a net inside the instance path, resolved up through the ports."""
+    def node_name(self, path, net, ground=False):
+        """ngspice's name for a net inside the instance path, resolved up through the ports.
+
+        Ground stops a loop break; with ground set it resolves to "0" instead.
+        """
         path = list(path)
         while path and net in self.subckts[path[-1][1]].ports:
             child_name, child_model = path.pop()
@@ -180,6 +183,8 @@ class Netlist:
                     net = nodes[port_index]
                     break
         if net in ("0", "gnd"):
+            if ground:
+                return "0"
             raise BenchError("a loop break lands on ground")
         return ".".join([name for name, _ in path] + [net])
 
@@ -327,11 +332,13 @@ def cases(iadj_pos, iadj_neg):
     states = []
     for comdir, sign in ((0, ""), (1, "-")):
         half = ("pull", "fol") if comdir == 0 else ("push", "folp")
-        for ileak in ("1n", "0.1n"):
+        # The push half also runs at zero leakage, on the I0 floor sink alone, its smallest current.
+        for ileak in ("1n", "0.1n") + (("0",) if comdir else ()):
             for boost in (0, 1):
-                state = {"hold": 0, "fast": 0, "boost": boost, "comdir": comdir, "ileak": sign + ileak,
+                leak = sign + ileak if ileak != "0" else "0"
+                state = {"hold": 0, "fast": 0, "boost": boost, "comdir": comdir, "ileak": leak,
                          "iadj": iadj_neg if comdir else iadj_pos}
-                where = f"comdir={comdir} ileak={sign}{ileak} boost={boost}"
+                where = f"comdir={comdir} ileak={leak} boost={boost}"
                 measurements = [(f"fcs {where}", "fcs", "20p", f"fcs_{half[0]}"),
                                 (f"follower {where}", half[1], "20p", f"follower_{half[0]}")]
                 if (ileak, boost) == ("1n", 0):
@@ -345,6 +352,56 @@ def cases(iadj_pos, iadj_neg):
         states.append(({"hold": 1, "fast": fast, "boost": 0, "comdir": 0, "ileak": "1n", "iadj": iadj_pos},
                        [(f"csa hold=1 fast={fast} comdir=0 cdet={c}", "csa", c, "csa_hold") for c in CDETS]))
     return states
+
+
+# Devices of the active FCS half that need headroom, by their name in the FCS bias cell, and whether
+# each carries current only while boosted. The Iadj source on y or yp shares its drain and rail with
+# the mirror output XM3 or XM3P, so its drop is theirs as well.
+HEADROOM = {
+    0: [("XM3 and XMNA1", "XMNA1", 0), ("XMNA9", "XMNA9", 1), ("XMNB", "XMNB", 1)],
+    1: [("XM3P and XMPA1", "XMPA1", 0), ("XMPA9", "XMPA9", 1)],
+}
+HEADROOM_MIN = 0.1
+
+
+def device_nodes(netlist, subckt, device):
+    """Drain and source nets of a named MOS in a subckt."""
+    for index in netlist.subckts[subckt].lines:
+        tokens = netlist.lines[index].split()
+        if tokens[0].lower() == device.lower():
+            _, nodes, model = instance(netlist.lines[index])
+            if not MOS.match(model) or len(nodes) != 4:
+                raise BenchError(f"{device} in {subckt} is not a MOS")
+            return nodes[0], nodes[2]
+    raise BenchError(f"no device {device} in subckt {subckt}")
+
+
+def read_operating_point(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        raise BenchError(f"{path.name}: no node voltages")
+    return values
+
+
+def headroom(netlist, state, values):
+    """Drain-source drop of each device that the state's active half runs: (label, volts)."""
+    path = (("xbench", "harness"),) + netlist.single_path("fcs_bias")
+    drops = []
+    for label, device, boosted in HEADROOM[state["comdir"]]:
+        if boosted and not state["boost"]:
+            continue
+        volts = []
+        for net in device_nodes(netlist, "fcs_bias", device):
+            name = netlist.node_name(path, net, ground=True)
+            if name != "0" and name not in values:
+                raise BenchError(f"the operating point has no node {name}")
+            volts.append(values.get(name, 0.0))
+        drops.append((label, abs(volts[0] - volts[1])))
+    return drops
 
 
 def preamble(header, cells, tau, iadj):
@@ -440,14 +497,24 @@ def main():
     states = cases(iadj_pos, iadj_neg)
     for old in folder.glob("stab_op_*.txt"):
         old.unlink()
-    runs = []
+    runs, least = [], np.inf
     for number, (state, measurements) in enumerate(states):
         simulate(folder, f"stability_op_{number}", operating_point(header, broken, tau, state, number))
         seeds = nodesets(folder / f"stab_op_{number}.txt")
+
+        # Check the active FCS half's headroom
+        if not state["hold"]:
+            drops = headroom(netlist, state, read_operating_point(folder / f"stab_op_{number}.txt"))
+            where = f"comdir={state['comdir']} ileak={state['ileak']} boost={state['boost']}"
+            listed = ", ".join(f"{label} {volts:.3f} V" for label, volts in drops)
+            short = [label for label, volts in drops if volts < HEADROOM_MIN]
+            flag = f" (under {HEADROOM_MIN} V: {', '.join(short)})" if short else ""
+            print(f"headroom {where}: {listed}{flag}")
+            least = min([least] + [volts for _, volts in drops])
         simulate(folder, f"stability_{number}", ac_deck(header, broken, tau, netlist, state, measurements, seeds, runs))
 
     # Reduce each loop to its worst crossing
-    worst, loop_worst = {}, {}
+    worst, loop_worst, crossover = {}, {}, {}
     for label, loop, stem, figure in runs:
         frequency, (v_drive, v_load) = read_wrdata(folder / f"{stem}_v.dat", 2)
         frequency_i, (i_branch,) = read_wrdata(folder / f"{stem}_i.dat", 1)
@@ -462,15 +529,24 @@ def main():
         at, margin = min(crossings, key=lambda crossing: crossing[1])
         extra = f" ({len(crossings)} crossings)" if len(crossings) > 1 else ""
         print(f"case {label}: {margin:.1f} deg at {engineering(at)}{extra}")
+        if loop == "fcs":
+            crossover[label] = at
         group = "shaper" if loop.startswith("int") else GROUPS[loop]
         worst[group] = min(worst.get(group, np.inf), margin)
         loop_worst[figure] = min(loop_worst.get(figure, np.inf), margin)
 
-    # Print each loop's worst margin, then each block's
+    # Print each reset loop's crossover, each loop's worst margin, then each block's
+    for label, at in crossover.items():
+        fields = dict(field.split("=") for field in label.split()[1:])
+        half = "push" if fields["comdir"] == "1" else "pull"
+        leak = fields["ileak"].lstrip("-").replace(".", "p")
+        mode = "boost" if fields["boost"] == "1" else "nominal"
+        print(f"fcs_{half}_{leak}_{mode}_khz = {at / 1e3:.4g}")
     for figure, margin in loop_worst.items():
         print(f"{figure}_pm_deg = {margin:.2f}")
     for group in ("csa", "fcs", "shaper", "buffer"):
         print(f"{group}_pm_deg = {worst[group]:.2f}")
+    print(f"fcs_headroom_v = {least:.4f}")
     return 0
 
 

@@ -43,7 +43,7 @@ MOS = [
     ("XMC2F", "n", 10, 0.5, 10, 1, "cr", "vnc", "n2"),  # XMC2 of fcs
     ("XCLX", "n", 1, 0.15, 1, 1, "x", "cd_p", "vss"),
     ("XCLY", "n", 1, 0.15, 1, 1, "y", "cd_p", "vss"),
-    ("XMFP", "n", 10, 0.15, 2, 1, "vdd", "yp", "xp"),
+    ("XMFP", "n", 200, 0.15, 40, 1, "vdd", "yp", "xp"),
     ("XM4P", "n", 10, 1, 2, 1, "yp", "csa_out", "s4p"),
     ("XSBP", "n", 2, 0.15, 1, 1, "rmp", "bst_p", "rbp"),
     ("XENP", "n", 2, 0.15, 1, 1, "rbp", "cd_p", "vss"),

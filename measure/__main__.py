@@ -230,6 +230,11 @@ def wakeup_bench(folder):
     report("wake_us", 1e6 * settle.worst([wake_case(folder, "wakeup", tag) for tag in ("pos", "neg")]))
 
 
+# Wake-up on the push half at its smallest currents
+def wakeup_low_bench(folder):
+    report("wake_us", 1e6 * settle.worst([wake_case(folder, "wakeup", tag) for tag in ("zero", "low")]))
+
+
 # Cold start from a supply ramp
 def startup_bench(folder):
     report("settle_us", 1e6 * wake_case(folder, "startup", ""))
@@ -312,6 +317,7 @@ BENCHES = {
     "power": power_bench,
     "startup": startup_bench,
     "wakeup": wakeup_bench,
+    "wakeup_low": wakeup_low_bench,
     "inl": inl_bench,
     "noise": noise_bench,
     "coupling": coupling_bench,
