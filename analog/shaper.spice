@@ -2,15 +2,17 @@
 .include analog/ota.spice
 * Junction estimate on every MOS: ad = as = 0.29*w, pd = ps = 2*(w + 0.29*nf).
 
-* Build one stage resistor as a fixed part and three binary segments (0.085, 0.17 and 0.34 of
-* nominal), each segment shorted by a transmission gate while its tau bit is low, so code 3 is
-* nominal and codes 0 to 7 span 0.745 to 1.34 of it. Terminal a goes to the virtual ground so the
-* gates see a steady level near vref.
+* Build one stage resistor as a fixed part and three binary segments (0.12, 0.24 and 0.48 of
+* nominal), each segment shorted by a transmission gate while its tau bit is low, so code 4 is
+* nominal and codes 0 to 7 span 0.52 to 1.36 of it. The span covers the RC spread of the passives
+* against the transistors (0.67 to 1.26 of nominal at the crossings) with a code to spare at each
+* end. Terminal a goes to the virtual ground so the gates see a steady level near vref.
+* Each length is its share of the nominal length less 0.9 um, the equivalent of the two heads.
 .subckt trim_res a b t0n t0p t1n t1p t2n t2p vdd vss lfix=100 lone=10 ltwo=20 lfour=40 k=1
-XRFOUR a n4 vss sky130_fd_pr__res_high_po w=0.35 l={lfour} $ 0.34 of nominal
-XRTWO n4 n2 vss sky130_fd_pr__res_high_po w=0.35 l={ltwo} $ 0.17 of nominal
-XRONE n2 n1 vss sky130_fd_pr__res_high_po w=0.35 l={lone} $ 0.085 of nominal
-XRFIX n1 b vss sky130_fd_pr__res_high_po w=0.35 l={lfix} $ 0.745 of nominal
+XRFOUR a n4 vss sky130_fd_pr__res_high_po w=0.35 l={lfour} $ 0.48 of nominal
+XRTWO n4 n2 vss sky130_fd_pr__res_high_po w=0.35 l={ltwo} $ 0.24 of nominal
+XRONE n2 n1 vss sky130_fd_pr__res_high_po w=0.35 l={lone} $ 0.12 of nominal
+XRFIX n1 b vss sky130_fd_pr__res_high_po w=0.35 l={lfix} $ 0.52 of nominal
 * Scale every switch pair by k = 375 kohm / R so that each resistor carries the same on-resistance
 * fraction: the switches barely conduct near 0.95 V, and equal fractions cancel in the gain ratios.
 * The pmos carries the switch at ss cold, where the nmos sits below its body-raised threshold.
@@ -85,32 +87,32 @@ Cw_t2n t2n vss 50f $ estimated wire load
 Cw_t2p t2p vss 50f $ estimated wire load
 
 * cr resistor and integrator 1
-XRCR vg1 cr t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=269.3 lone=29.9 ltwo=60.7 lfour=122.4 k=1.0 $ 375 kohm with C2 = 1 pF gives tau_s
-XRF1 vg1 out1 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=1080.1 lone=122.4 ltwo=245.7 lfour=492.4 k=0.25 $ 1.5 Mohm, gain of 4 over R_cr in front against R1's noise
+XRCR vg1 cr t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=187.7 lone=42.6 ltwo=86.1 lfour=173.1 k=1.0 $ 375 kohm with C2 = 1 pF gives tau_s
+XRF1 vg1 out1 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=753.6 lone=173.2 ltwo=347.3 lfour=695.5 k=0.25 $ 1.5 Mohm, gain of 4 over R_cr in front against R1's noise
 XCF1 vg1 out1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF with 1.5 Mohm gives tau_s
 XOTA1 vdd vss vref vg1 out1 nbias ota
 Cw_vg1 vg1 vss 20f $ estimated wire load
 Cw_out1 out1 vss 50f $ estimated wire load
 
 * integrator 2, gain 1.9
-XRI2 vg2 out1 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=70.2 lone=7.1 ltwo=15.3 lfour=31.5 k=3.8 $ 98.7 kohm, low because its noise is referred through R1 alone
-XRF2 vg2 out2 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=134.2 lone=14.4 ltwo=29.9 lfour=60.7 k=2.0 $ 187.5 kohm, 1.9 times the input resistor
+XRI2 vg2 out1 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=48.7 lone=10.5 ltwo=22.0 lfour=44.8 k=3.8 $ 98.7 kohm, low because its noise is referred through R1 alone
+XRF2 vg2 out2 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=93.3 lone=20.8 ltwo=42.6 lfour=86.1 k=2.0 $ 187.5 kohm, 1.9 times the input resistor
 XCF2 vg2 out2 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF with 187.5 kohm gives tau_s
 XOTA2 vdd vss vref vg2 out2 nbias ota
 Cw_vg2 vg2 vss 20f $ estimated wire load
 Cw_out2 out2 vss 50f $ estimated wire load
 
 * integrator 3, gain 1.9
-XRI3 vg3 out2 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=141.3 lone=15.3 ltwo=31.5 lfour=63.9 k=1.9 $ 197.4 kohm, sets the gain with the feedback resistor
-XRF3 vg3 out3 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=269.3 lone=29.9 ltwo=60.7 lfour=122.4 k=1.0 $ 375.0 kohm, 1.9 times the input resistor
+XRI3 vg3 out2 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=98.3 lone=22.0 ltwo=44.9 lfour=90.7 k=1.9 $ 197.4 kohm, sets the gain with the feedback resistor
+XRF3 vg3 out3 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=187.7 lone=42.6 ltwo=86.1 lfour=173.1 k=1.0 $ 375.0 kohm, 1.9 times the input resistor
 XCF3 vg3 out3 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1 pF with 375 kohm gives tau_s
 XOTA3 vdd vss vref vg3 out3 nbias ota
 Cw_vg3 vg3 vss 20f $ estimated wire load
 Cw_out3 out3 vss 50f $ estimated wire load
 
 * integrator 4, gain 1.9
-XRI4 vg4 out3 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=283.5 lone=31.5 ltwo=63.9 lfour=128.9 k=0.95 $ 394.7 kohm, sets the gain with the feedback resistor
-XRF4 vg4 sh_out t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=539.6 lone=60.7 ltwo=122.4 lfour=245.7 k=0.5 $ 750.0 kohm, 1.9 times the input resistor
+XRI4 vg4 out3 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=197.5 lone=44.9 ltwo=90.7 lfour=182.3 k=0.95 $ 394.7 kohm, sets the gain with the feedback resistor
+XRF4 vg4 sh_out t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=376.3 lone=86.1 ltwo=173.2 lfour=347.3 k=0.5 $ 750.0 kohm, 1.9 times the input resistor
 XCF4 vg4 sh_out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF with 750 kohm gives tau_s
 XOTA4 vdd vss vref vg4 sh_out nbias ota
 Cw_vg4 vg4 vss 20f $ estimated wire load
