@@ -88,14 +88,14 @@ Cw_t2p t2p vss 50f $ estimated wire load
 
 * cr resistor and integrator 1
 XRCR vg1 cr t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=187.7 lone=42.6 ltwo=86.1 lfour=173.1 k=1.0 $ 375 kohm with C2 = 1 pF gives tau_s
-XRF1 vg1 out1 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=753.6 lone=173.2 ltwo=347.3 lfour=695.5 k=0.25 $ 1.5 Mohm, gain of 4 over R_cr in front against R1's noise
-XCF1 vg1 out1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF with 1.5 Mohm gives tau_s
+XRF1 vg1 out1 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=1508.0 lone=347.3 ltwo=695.5 lfour=1392.0 k=0.125 $ 3 Mohm, gain of 8 over R_cr in front against R1's noise
+XCF1 vg1 out1 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76 $ 0.125 pF with 3 Mohm gives tau_s
 XOTA1 vdd vss vref vg1 out1 nbias ota
 Cw_vg1 vg1 vss 20f $ estimated wire load
 Cw_out1 out1 vss 50f $ estimated wire load
 
-* integrator 2, gain 1.9
-XRI2 vg2 out1 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=48.7 lone=10.5 ltwo=22.0 lfour=44.8 k=3.8 $ 98.7 kohm, low because its noise is referred through R1 alone
+* integrator 2, gain 0.95
+XRI2 vg2 out1 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=98.2 lone=22.0 ltwo=44.8 lfour=90.6 k=1.9 $ 197.4 kohm, against the doubled first-stage gain
 XRF2 vg2 out2 t0n t0p t1n t1p t2n t2p vdd vss trim_res lfix=93.3 lone=20.8 ltwo=42.6 lfour=86.1 k=2.0 $ 187.5 kohm, 1.9 times the input resistor
 XCF2 vg2 out2 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 $ 2 pF with 187.5 kohm gives tau_s
 XOTA2 vdd vss vref vg2 out2 nbias ota
