@@ -1,5 +1,5 @@
 * adapulse channel
-* The blocks come from core.spice, corebias.spice, shaper.spice, buffer.spice and bias.spice, which the deck loads.
+* The blocks come from the configuration's cells, and the bench harness loads those it does not list.
 
 
 .subckt adapulse vdd vss in out iref comdir iadj0 iadj1 iadj2 iadj3 tau0 tau1 tau2 en hold fast boost

@@ -3,6 +3,13 @@
 * Controls en, hold, fast and boost come from the deck: static levels or the sequencer.
 
 .include analog/adapulse.spice
+
+* Blocks not drawn yet
+* A configuration that lists a block as a cell drops these copies and simulates its own.
+.include analog/corebias.spice
+.include analog/shaper.spice
+.include analog/buffer.spice
+.include analog/bias.spice
 .include benches/detector.spice
 
 .subckt harness vdd en hold fast boost in out ileak=1n comdir=0 iadj=8 tau=4 cdet=20p step=0 tstart=1u

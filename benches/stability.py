@@ -118,9 +118,25 @@ def drop_repeats(lines):
     return kept
 
 
+def drop_defined(lines, names):
+    """Drop the subcircuits named in names, which the cells define, as signoff and ngspice do."""
+    kept, dropping = [], False
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt" and tokens[1].lower() in names:
+            dropping = True
+        elif not dropping:
+            kept.append(line)
+        elif tokens[0].lower() == ".ends":
+            dropping = False
+    return kept
+
+
 class Netlist:
     def __init__(self, cells, bench):
         cells = drop_repeats(cells)
+        # The harness includes the schematics of blocks that a configuration may not list
+        bench = drop_defined(bench, {line.split()[1].lower() for line in cells if line.split()[0].lower() == ".subckt"})
         self.lines = list(cells) + list(bench)
         self.cells = len(cells)
         self.subckts = parse_subckts(self.lines)
