@@ -6,12 +6,19 @@
 # the summed width and junctions, where the schematic has exactly one device on those nets. Matched
 # units that the schematic draws as separate instances (M2, I0, C2) stay separate, so each keeps its
 # own mismatch draw. Every parasitic capacitor and every other device is kept.
+#
+# Each device takes the name of its schematic instance, with the path below the core flattened as
+# Magic flattens nets (xcsa_xmin for XMIN in XCSA), so probes and noise share lists read the same on
+# the extraction. Matched units are named in the schematic's order, which is free because they are
+# alike. Shorted dummies, which the schematic does not hold, keep Magic's names.
 
 import re
 import sys
 from pathlib import Path
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$", re.IGNORECASE)
+RESISTOR = re.compile(r"^(sky130_fd_pr__res_\w+?)(?:_\d+p\d+)?$", re.IGNORECASE)
+MIM = re.compile(r"^sky130_fd_pr__cap_mim_\w+$", re.IGNORECASE)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 SUMMED = ("w", "ad", "as", "pd", "ps")
@@ -39,8 +46,20 @@ def signature(model, drain, gate, source, bulk, length):
             round(length, 6))
 
 
-def schematic_counts(path, top="core"):
-    """Schematic MOS devices of the top cell by signature, with nets named as in the extraction."""
+def passive_signature(tokens, net=str.lower):
+    """Signature of a resistor (both ends and body) or a MIM (top plate first and size), or None."""
+    if len(tokens) > 4 and RESISTOR.match(tokens[4]):
+        return ("res", RESISTOR.match(tokens[4]).group(1).lower(), frozenset((net(tokens[1]), net(tokens[2]))),
+                net(tokens[3]))
+    if len(tokens) > 3 and MIM.match(tokens[3]):
+        params = dict(token.lower().split("=", 1) for token in tokens[4:] if "=" in token)
+        return ("mim", tokens[3].lower(), net(tokens[1]), net(tokens[2]),
+                round(number(params["w"]), 3), round(number(params["l"]), 3))
+    return None
+
+
+def schematic_devices(path, top="core"):
+    """Schematic devices of the top cell by signature, each with its instance names as seen flat."""
     text = []
     for name in [path] + re.findall(r"^\.include\s+(\S+)", Path(path).read_text(), re.MULTILINE):
         text += logical_lines(Path(name).read_text())
@@ -57,7 +76,7 @@ def schematic_counts(path, top="core"):
             current["lines"].append(tokens)
     if top not in subckts:
         raise SystemExit(f"fingers: no subckt {top} in {path}")
-    counts = {}
+    devices = {}
     for tokens in subckts[top]["lines"]:
         child = tokens[-1].lower()
         if child not in subckts:
@@ -70,11 +89,40 @@ def schematic_counts(path, top="core"):
                 params = dict(token.lower().split("=", 1) for token in device[6:] if "=" in token)
                 key = signature(device[5], net(device[1]), net(device[2]), net(device[3]), net(device[4]),
                                 number(params["l"]))
-                counts[key] = counts.get(key, 0) + 1
-    return counts
+            else:
+                key = passive_signature(device, net)
+                if key is None:
+                    continue
+            devices.setdefault(key, []).append(prefix + device[0].lower())
+    return devices
 
 
-def merge(lines, counts):
+def rename(lines, devices):
+    """Give every extracted resistor and MIM, and every unmerged MOS unit, its schematic name."""
+    found = {}
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or not tokens[0].upper().startswith("X"):
+            continue
+        if len(tokens) > 6 and MOS.match(tokens[5]):
+            params = dict(token.lower().split("=", 1) for token in tokens[6:] if "=" in token)
+            key = signature(tokens[5], *tokens[1:5], number(params["l"]))
+        else:
+            key = passive_signature(tokens)
+        if key in devices:
+            found.setdefault(key, []).append(index)
+    lines = list(lines)
+    for key, indices in found.items():
+        names = devices[key]
+        if len(indices) != len(names):
+            continue
+        for index, name in zip(indices, names):
+            tokens = lines[index].split(None, 1)
+            lines[index] = f"{name} {tokens[1]}"
+    return lines
+
+
+def merge(lines, devices):
     groups, order, kept = {}, [], []
     for line in lines:
         tokens = line.split()
@@ -91,11 +139,11 @@ def merge(lines, counts):
         if "m" in params and params["m"] != 1:
             raise SystemExit(f"fingers: {tokens[0]} has m={params['m']:g}")
         key = signature(model, drain, gate, source, bulk, params["l"])
-        if counts.get(key, 0) != 1:
+        if len(devices.get(key, ())) != 1:
             kept.append(line)
             continue
         if key not in groups:
-            groups[key] = {"name": tokens[0], "nets": (drain, gate, source, bulk), "model": model,
+            groups[key] = {"name": devices[key][0], "nets": (drain, gate, source, bulk), "model": model,
                            "l": params["l"], "nf": 0, **{name: 0.0 for name in SUMMED}}
             order.append(key)
             kept.append(key)
@@ -123,16 +171,28 @@ def main():
     if not source.is_file():
         raise SystemExit(f"fingers: {source} not found; run signoff extract first")
     lines = logical_lines(source.read_text())
-    devices = sum(1 for line in lines if len(line.split()) > 5 and MOS.match(line.split()[5])
-                  and line.upper().startswith("X"))
-    if devices == 0:
+    extracted = sum(1 for line in lines if len(line.split()) > 5 and MOS.match(line.split()[5])
+                    and line.upper().startswith("X"))
+    if extracted == 0:
         raise SystemExit(f"fingers: no MOS device in {source}")
-    merged, count = merge(lines, schematic_counts(schematic))
+
+    # Merge the fingers, then name the devices
+    devices = schematic_devices(schematic)
+    merged, count = merge(lines, devices)
+    merged = rename(merged, devices)
     target.parent.mkdir(parents=True, exist_ok=True)
-    header = f"* generated by layout/fingers.py from {source.name}: parallel fingers merged\n"
+    header = f"* generated by layout/fingers.py from {source.name}: parallel fingers merged, schematic names\n"
     target.write_text(header + "\n".join(merged) + "\n")
+
+    # Report what was merged and what kept Magic's name
     left = sum(1 for line in merged if len(line.split()) > 5 and MOS.match(line.split()[5]))
-    print(f"fingers: {devices} MOS devices in {source}, {left} in {target} ({count} of them merged)")
+    schematic_names = {name for names in devices.values() for name in names}
+    unnamed = [line.split()[0] for line in merged if line.upper().startswith("X")
+               and line.split()[0].lower() not in schematic_names]
+    missing = schematic_names - {line.split()[0].lower() for line in merged if line.strip()}
+    print(f"fingers: {extracted} MOS devices in {source}, {left} in {target} ({count} of them merged)")
+    print(f"fingers: {len(schematic_names) - len(missing)} of {len(schematic_names)} schematic devices named, "
+          f"{len(unnamed)} devices keep Magic's names ({' '.join(unnamed)})")
 
 
 if __name__ == "__main__":
