@@ -32,12 +32,11 @@ FATAL = [
     "Transient op finished",
     "Error:",
     "ERROR",
-    "trim error:",
 ]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TRIM_INCLUDE = ".include benches/trim.inc"
 CODES_FILE = "trim_codes.txt"
-CODE_NAMES = ("tau_code", "iadj_code_pos", "iadj_code_neg")
+CODE_NAMES = ("tau_code", "iadj_code_pos", "iadj_code_neg", "trim_failures")
 
 
 class BenchError(RuntimeError):
@@ -73,15 +72,18 @@ def run_ngspice(folder, name, lines):
     log = folder / f"{name}.log"
     deck.write_text("\n".join(lines) + "\n.end\n")
     print(f"running {deck.name}", file=sys.stderr)
-    with open(log, "w") as handle:
+    # Keep ngspice's notes apart, because they can land inside an echoed line
+    notes = folder / f"{name}.notes"
+    with open(log, "w") as handle, open(notes, "w") as note_handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                stderr=note_handle, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {result.returncode}; see {log}")
     for marker in FATAL:
-        if marker in text:
-            raise BenchError(f"{deck.name}: '{marker}' in {log}")
+        for path, content in ((log, text), (notes, notes.read_text(errors="replace"))):
+            if marker in content:
+                raise BenchError(f"{deck.name}: '{marker}' in {path}")
     return text
 
 
@@ -100,7 +102,9 @@ def set_parameters(lines, settings):
 
 
 def trimmed_codes(log, name):
-    """The three codes that benches/trim.inc printed into a log; a missing line fails the bench."""
+    """The codes and failure count that benches/trim.inc printed into a log; a missing line fails the bench."""
+    for line in re.findall(r"^iadj trim failed: .*$", log, re.MULTILINE):
+        print(line)
     codes = {}
     for code in CODE_NAMES:
         match = re.search(rf"^{code} = (\d+)\s*$", log, re.MULTILINE)
@@ -141,9 +145,6 @@ def operating_levels(folder, name, preamble, body, controls, settings):
     return levels
 
 
-DEVICE_PROBES = re.compile(r"^\* device probes\n.*?^\* end of device probes\n", re.MULTILINE | re.DOTALL)
-
-
 def fcs_prefix(netlist):
     """ngspice's prefix for a net inside the core's fcs instance, on the schematic or the flat extracted core."""
     text = Path(netlist).read_text(errors="replace")
@@ -160,7 +161,9 @@ def main(bench, tag="", settings=(), codes=""):
     TAG replaces $TAG in the deck (to name its output files), and each NAME=VALUE of settings
     replaces that parameter's value (prefixed awake:, in the awake pass alone). CODES (pos or neg)
     sets tau and iadj to the trim bench's codes for that leakage sign, or tau alone where the settings
-    name iadj. $FCS/ in the deck names the nets inside the core's fcs instance.
+    name iadj. $FCS/ and $CSA/ in the deck name the nets and devices inside the core's fcs and csa
+    instances, and so do the schematic's paths (xbench.xchannel.xcore.xfcs.), which the finger merge
+    keeps on the extracted core.
     """
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -168,15 +171,11 @@ def main(bench, tag="", settings=(), codes=""):
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
 
     text = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$TAG", tag)
-    if "$FCS/" in text:
+    if any(token in text for token in ("$FCS/", "$CSA/", "xbench.xchannel.xcore.")):
         prefix = fcs_prefix(netlist)
-        text = text.replace("$FCS/", prefix)
-
-        # Drop device probes on the extracted core, whose devices lose their schematic names
-        if prefix.endswith("_") and DEVICE_PROBES.search(text):
-            text = DEVICE_PROBES.sub("", text)
-            print(f"note: {bench} runs on the extracted core, so its device probes (I0 currents) are left out; "
-                  "signoff sim with --schematic prints them")
+        for cell in ("fcs", "csa"):
+            flat = prefix.replace("xfcs", f"x{cell}")
+            text = text.replace(f"${cell.upper()}/", flat).replace(f"xbench.xchannel.xcore.x{cell}.", flat)
     title, body, control = split_deck(text)
     name = f"{bench}_{tag}" if tag else bench
     suffix = f"_{tag}" if tag else ""

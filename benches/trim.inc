@@ -2,12 +2,14 @@
 * Included inside the .control block of a deck whose .param lines hold tau, iadj, ileak, comdir and
 * charge, with the harness injector driven by charge and starting at 2 us. Leaves the codes in the
 * shell variables tau_code, iadj_pos and iadj_neg, and the deck at tau_code, +1 nA and comdir low.
+* A search that finds no code goes on at its nearest one and counts in the printed trim_failures.
 * The tau code is trimmed at 27 C, as a production test would, and held at the deck's own
 * temperature. Iadj is trimmed at the operating temperature for each leakage sign, because it
 * follows the detector's leakage.
 * Search state lives in the const plot, because each tran makes a new current plot.
 set corner_temp = $temp
 setplot const
+let trim_failures = 0
 alterparam ileak=1n
 alterparam comdir=0
 alterparam iadj=8
@@ -134,6 +136,8 @@ foreach sign 1 -1
   alterparam charge=20000
   let good = -1
   let bad = code + 1
+  let nearest = code
+  let nearest_tau = -1
   let checking = 1
   while checking > 0
     setplot const
@@ -155,6 +159,10 @@ foreach sign 1 -1
     setplot const
     let tau_f = {$run}.tau_f
     echo "iadj tau check: sign $sign code $&code tau_f $&tau_f s"
+    if tau_f > nearest_tau
+      let nearest = code
+      let nearest_tau = tau_f
+    end
     if tau_f >= 20e-6
       let good = code
     else
@@ -165,9 +173,12 @@ foreach sign 1 -1
       let checking = 0
     end
   end
+
+* Go on at the code of the longest tau_f when none reaches 20 us, so the bench still gives its figures
   if good < 0
-    echo "trim error: no Iadj code up to the level code reaches a tau_f of 20 us at sign $sign"
-    let good = 0
+    echo "iadj trim failed: no code up to the level code reaches a tau_f of 20 us at sign $sign, nearest code $&nearest at $&nearest_tau s"
+    let good = nearest
+    let trim_failures = trim_failures + 1
   end
   if $sign > 0
     set iadj_pos = "$&good"
@@ -177,6 +188,8 @@ foreach sign 1 -1
 end
 echo "iadj_code_pos = $iadj_pos"
 echo "iadj_code_neg = $iadj_neg"
+setplot const
+echo "trim_failures = $&trim_failures"
 alterparam ileak=1n
 alterparam comdir=0
 alterparam iadj=$iadj_pos

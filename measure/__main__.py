@@ -36,16 +36,14 @@ def deck_values(folder, log_name="run.log"):
 
 
 def trim_codes(folder, log_name="run.log"):
-    """Print the trimmed codes that the deck ran at; a failed trim search fails the bench."""
+    """Print the trimmed codes that the deck ran at and the number of searches that found no code."""
     log = folder / log_name
     if not log.is_file():
         raise MeasureError(f"{log}: no deck log")
-    text = log.read_text(errors="replace")
-    failed = re.findall(r"^trim error: .*$", text, re.MULTILINE)
-    if failed:
-        raise MeasureError(f"{log_name}: {failed[0]}")
+    for line in re.findall(r"^iadj trim failed: .*$", log.read_text(errors="replace"), re.MULTILINE):
+        print(line)
     values = deck_values(folder, log_name)
-    for name in ("tau_code", "iadj_code_pos", "iadj_code_neg"):
+    for name in ("tau_code", "iadj_code_pos", "iadj_code_neg", "trim_failures"):
         report(name, need(values, name))
 
 
@@ -65,7 +63,14 @@ def function_bench(folder):
     start = need(values, "inject_s")
     charge = need(values, "charge_e")
     time, traces = read_wrdata(folder / "function.dat", ["out"])
-    _, height = pulse.peak(time, traces["out"], start)
+
+    # Report a pulse that goes the wrong way as a negative gain, so that a broken channel fails the row
+    swing = traces["out"][time > start] - pulse.baseline(time, traces["out"], start)
+    if swing.size and (swing.max() <= 0 or -swing.min() > swing.max()):
+        height = float(swing.min())
+        print(f"the pulse at out goes the wrong way: {1e3 * height:.3f} mV")
+    else:
+        _, height = pulse.peak(time, traces["out"], start)
     report("gain_mv_fc", 1e3 * height / (charge * ELECTRON_FC))
 
 
@@ -292,6 +297,37 @@ def undershoot_bench(folder):
     report("undershoot_pct", settle.worst(figures))
 
 
+# Headroom of the stacked devices in every FCS state, from the operating points
+def oppoints_bench(folder):
+    log = folder / "oppoints.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no deck log")
+    text = log.read_text(errors="replace")
+    states = re.findall(r"^state (.+?): .*$", text, re.MULTILINE)
+    if len(states) != 8:
+        raise MeasureError(f"oppoints.log: {len(states)} FCS states, expected 8")
+    for line in re.findall(r"^(?:state|drains) .*$", text, re.MULTILINE):
+        print(line)
+    least = {}
+    for line in re.findall(r"^headroom .*$", text, re.MULTILINE):
+        match = re.fullmatch(rf"headroom (.+?): m\.xbench\.xchannel\.(\S+?)\.msky130_fd_pr__[np]fet_01v8 "
+                             rf"({NUMBER}) V at ({NUMBER}) A", line.strip())
+        if not match:
+            raise MeasureError(f"oppoints.log: cannot read '{line.strip()}'")
+        state, device, margin = match.group(1), match.group(2), float(match.group(3))
+        if state not in least or margin < least[state][1]:
+            least[state] = (device, margin)
+    missing = [state for state in states if state not in least]
+    if missing:
+        raise MeasureError(f"oppoints.log: no headroom lines for {missing[0]}")
+    for state in states:
+        device, margin = least[state]
+        print(f"least headroom at {state}: {1e3 * margin:.1f} mV across {device}")
+    state = min(least, key=lambda name: least[name][1])
+    print(f"least of every state: {least[state][0]} at {state}")
+    report("headroom_mv", 1e3 * least[state][1])
+
+
 # Extracted coupling of the drawn core, which adds to Cf and C2
 def coupling_bench(folder):
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -315,6 +351,7 @@ BENCHES = {
     "inl": inl_bench,
     "noise": noise_bench,
     "coupling": coupling_bench,
+    "oppoints": oppoints_bench,
 }
 
 
