@@ -1,7 +1,7 @@
 * adapulse charge-sensitive amplifier
 * MOS junctions: ad = as = 0.29*w, pd = ps = 2*(w + 0.29*nf)
 
-.subckt csa vdd vss in csa_out hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f
+.subckt csa vdd vss in csa_out hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f test_en test_out
 * input device
 XMIN a in vdd vdd sky130_fd_pr__pfet_01v8 w=2400 l=0.5 nf=480 ad=696 as=696 pd=5078 ps=5078 $ 1.2 mA, Cgg near a third of the detector
 
@@ -48,5 +48,13 @@ XHCC vss hc vss vss sky130_fd_pr__nfet_01v8 w=225 l=10 nf=15 ad=65.3 as=65.3 pd=
 * later than the switches, so the dummies fill from the opened in node and not through the closed loop.
 XHDN in hold_d in vss sky130_fd_pr__nfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ half of XHN plus XHCN, about 27 fC
 XHDP in hold_e in vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9 $ half of XHP plus XHCP, about 6 fC
+
+* trim test path
+* Pass csa_out to test_out while test_en is high, for the Iadj trim's level and decay readings.
+* The tester reads a DC level, so the switches are minimum size for the least load on csa_out when off.
+XTN csa_out test_en test_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, passes the level near half the supply with XTP
+XTP csa_out test_b test_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic ratio
+XTIN test_b test_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+XTIP test_b test_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 
 .ends csa

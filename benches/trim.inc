@@ -5,11 +5,13 @@
 * A search that finds no code goes on at its nearest one and counts in the printed trim_failures.
 * The tau code is trimmed at 27 C, as a production test would, and held at the deck's own
 * temperature. Iadj is trimmed at the operating temperature for each leakage sign, because it
-* follows the detector's leakage.
+* follows the detector's leakage. It reads the CSA output through the test pin (test_out) with the
+* test input raised, as a tester would, and leaves the test input low.
 * Search state lives in the const plot, because each tran makes a new current plot.
 set corner_temp = $temp
 setplot const
 let trim_failures = 0
+alterparam testing=0
 alterparam ileak=1n
 alterparam comdir=0
 alterparam iadj=8
@@ -79,7 +81,8 @@ option temp=$corner_temp
 * Iadj moves the level by 25 to 35 mV a code and tau_f by a few percent over the whole range, so
 * the code is chosen for the level. Half the supply leaves the CSA its gain for the pulse and the
 * pile-up above the level and for the pull-mode floor below it at every corner.
-save out vdd xbench.xchannel.csa_out
+save out vdd xbench.test_out
+alterparam testing=1
 foreach sign 1 -1
   setplot const
   if $sign > 0
@@ -100,7 +103,7 @@ foreach sign 1 -1
     alterparam iadj=$&code
     reset
     tran 10n 0.1u
-    meas tran level find v(xbench.xchannel.csa_out) at=50n
+    meas tran level find v(xbench.test_out) at=50n
     meas tran supply find v(vdd) at=50n
     let offset = level - supply / 2
     set run = $curplot
@@ -144,9 +147,9 @@ foreach sign 1 -1
     alterparam iadj=$&code
     reset
     tran 10n 22u
-    meas tran base find v(xbench.xchannel.csa_out) at=1.9u
-    meas tran first find v(xbench.xchannel.csa_out) at=5u
-    meas tran last find v(xbench.xchannel.csa_out) at=21u
+    meas tran base find v(xbench.test_out) at=1.9u
+    meas tran first find v(xbench.test_out) at=5u
+    meas tran last find v(xbench.test_out) at=21u
     let tau_f = 0
     if (first - base) > (last - base)
       if (last - base) > 0
@@ -190,6 +193,7 @@ echo "iadj_code_pos = $iadj_pos"
 echo "iadj_code_neg = $iadj_neg"
 setplot const
 echo "trim_failures = $&trim_failures"
+alterparam testing=0
 alterparam ileak=1n
 alterparam comdir=0
 alterparam iadj=$iadj_pos

@@ -9,7 +9,7 @@ Xlogic 0 0 0 en hold fast boost ready wakeup_logic
 Xbench vdd en hold fast boost in out harness ileak={ileak} comdir={comdir} iadj={iadj} tau={tau} step={charge*1.602176634e-19/100f} tstart=2u
 
 .control
-save out xbench.xchannel.csa_out
+save out xbench.test_out
 .include benches/trim.inc
 .endc
 .end

@@ -55,6 +55,11 @@ MOS = [
     ("XJN2", "n", 1, 0.15, 1, 1, "n2", "cd_p", "d1"),
     ("XJP1", "p", 1, 0.15, 1, 1, "p2", "hd_b", "p1"),
     ("XJP2", "p", 1, 0.15, 1, 1, "p2", "cd_p", "p1"),
+    # trim test path
+    ("XTN", "n", 1, 0.15, 1, 1, "csa_out", "test_en", "test_out"),
+    ("XTP", "p", 2, 0.15, 1, 1, "csa_out", "test_b", "test_out"),
+    ("XTIN", "n", 1, 0.15, 1, 1, "test_b", "test_en", "vss"),
+    ("XTIP", "p", 2, 0.15, 1, 1, "test_b", "test_en", "vdd"),
 ]
 
 # Matched arrays, one string of slots a row: M the lone unit, U its ten copies, D a dummy
@@ -95,10 +100,10 @@ MIM_FF = [("XCFF", 10, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
 # group, on either side of the MIM array, which keeps those three tracks short. M1P and its join
 # switches come first in the PMOS group, right above XMC1P's well, for the short p1 spine.
 NMOS_ORDER = ["XMS1", "XSW1F", "XMS1F", "XMS2", "XMS2F", "XM3", "XMF", "XPY", "XPX", "XENP", "XSBP",
-              "XMFP", "XCLY", "XCLX", "XHCC", "XM4P", "XMN2C", "XSW2F", "XMC2F",
+              "XMFP", "XCLY", "XCLX", "XHCC", "XM4P", "XMN2C", "XSW2F", "XTN", "XTIN", "XMC2F",
               "XJN1", "XJN2", "pair_n", "XMC1F", "array_i0", "XHCN", "XHDN", "XHN"]
-PMOS_ORDER = ["pair_p", "XJP1", "XJP2", "XHP", "XHDP", "XHCP", "XMC2", "XMIN", "XMC1", "XM3P", "XSB", "XEN",
-              "XCLXP", "XCLYP", "XPXP", "XPYP"]
+PMOS_ORDER = ["pair_p", "XJP1", "XJP2", "XHP", "XHDP", "XHCP", "XMC2", "XTP", "XTIP", "XMIN", "XMC1", "XM3P",
+              "XSB", "XEN", "XCLXP", "XCLYP", "XPXP", "XPYP"]
 OWN_WELLS = [("XM4", "s4"), ("XMC2P", "p2")]
 # XMC1P's well sits just below the PMOS group, beside M1P, because p1 carries only the 1 nA of M1P:
 # each 10 fF there slews for about 5 us at wake-up. Across the MIM section its track held 51 fF.
@@ -113,7 +118,7 @@ spine_x = {}
 pins = {net: [] for net in LOCAL}
 
 PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f "
-         "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b").split()
+         "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b test_en test_out").split()
 
 # Track order from the devices outward on the west side: a wide vss, then the high-impedance
 # and moving nets, each followed by a grounded shield track

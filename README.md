@@ -60,7 +60,7 @@ tt / ss_cold / ff_hot, or the worst sample of the ten.
 | ENC at 20 pF, tt (stretch) | at most 250 | e | 253.2 | 248.3 | missed (stretch; met on the schematic) |
 | Wake-up time (stretch) | at most 15 | us | 15.61 / 20.47 / 20.85 | 14.74 / 16.86 / 16.26 | missed (stretch) |
 | ENC slope, 5 to 30 pF (recorded) | none | e/pF | 4.709 / 4.137 / 5.587 | 4.711 / 4.136 / 5.588 | recorded |
-| Core alone: ENC at 20 pF (core_enc) | at most 400 | e | 253.2 / 241.3 / 275.9 | the ENC row above | open: met beside the other blocks' schematics, which are not drawn yet (pending) |
+| Core alone: ENC at 20 pF (core_enc) | at most 400 | e | 253.2 / 241.3 / 275.9 | the ENC row above | met (see below) |
 | Core alone: extracted in to csa_out (project row) | at most 3 | fF | 2.215 | none | met |
 | Core alone: extracted capacitance on d1 and p1 (project rows) | at most 5 and 10 | fF | 2.609 and 8.618 | none | met |
 | Model ENC against the transistors' ENC (model_enc, run of 8a00a73) | at most 10 | % | 5.348 / 4.58 / 6.878 (model 242.2, 232.7, 259.3 e at +1 nA) | none | met |
@@ -80,22 +80,30 @@ Planted faults, each a patch that the sign-off run applies to a copy:
 
 | Fault | Patch | Must be caught by | Run of 8a00a73 |
 |---|---|---|---|
-| hold switch driven inverted in the CSA bias cell | `tests/faults/hold_inverted.patch` | function_tt | not caught: listed miss |
+| hold switch driven inverted in the CSA bias cell | `tests/faults/hold_inverted.patch` | function_tt | not caught then (no value); caught since, see below |
 | first integrator's R1 drawn at a tenth of its length, which moves the model's K and baseline | `tests/faults/shaper_r1_short.patch` | function_tt | caught, 21.42 mV/fC |
 | first integrator's feedback capacitor drawn for 2.5 pF | `tests/faults/shaper_cf1_large.patch` | function_tt | added after that run; caught, 19.36 mV/fC, in the run of 39018ab |
 | one M2 unit's drain of each half on its gate net in the drawing | `tests/faults/layout_m2_drain.patch` | LVS of signoff/core.toml | caught |
 | `ready` raised one state early, in SETTLE | `tests/faults/sequencer_ready_early.patch` | sequencer_bench | caught, 4484 failed checks |
 
-With the hold switch inverted the Iadj trim finds no code and stops the function bench with a trim
-error, so function_tt gives no value rather than a failing one, and the sign-off does not count that
-as caught. It stands in `signoff/pending` as a listed miss. `signoff sim signoff/adapulse.toml
+With the hold switch inverted the Iadj trim finds no code. In the run of 8a00a73 that stopped the
+function bench, so function_tt gave no value and the sign-off did not count the fault as caught.
+The trim now goes on at its nearest code, and `signoff sim signoff/adapulse.toml function --corner
+tt` on a copy with the hold fault (working tree of branch infra) read trim_failures = 2 and
+-8.161 mV/fC, which fails function_tt. The other corners and a sign-off run of the faults were not
+run on this change. `signoff sim signoff/adapulse.toml
 function pulse --corner tt` on a copy with the capacitor fault read 19.36 mV/fC, with the tau trim
 at code 0 and a 1.974 us peak. In the run of 8a00a73 `signoff run signoff/core.toml` ended SIGNOFF
-OPEN (DRC, LVS, extraction and the layout fault passed, core_enc open on the undrawn blocks), and
+OPEN (DRC, LVS, extraction and the layout fault passed, core_enc open on the undrawn blocks). Since
+then signoff/core.toml lists the core alone, and `signoff run signoff/core.toml --only spec`
+(working tree of branch infra, before the test path) judged core_enc on the extracted core, met at
+253.2 / 241.3 / 275.9 e. In the run of 8a00a73
 `signoff run signoff/adapulse.toml` ended SIGNOFF OPEN (all 22 rows met, the hold fault open).
 
-The drawn core (`layout/core.py`) holds 106 devices after the finger merge, its ports and devices
-match the schematic in LVS, KLayout and Magic find no DRC error, and the cell is 238.8 by 691.3 um.
+The drawn core (`layout/core.py`) holds 110 devices after the finger merge, each under its
+schematic name, and the trim's test path. `signoff run signoff/core.toml --only drc,lvs,pex`
+(working tree of branch infra) passed: its ports and devices match the schematic in LVS, KLayout
+and Magic find no DRC error, and the cell is 242.5 by 710.0 um.
 
 ## Production trim
 
@@ -106,9 +114,11 @@ would set it, and is then held at the bench's own temperature. The Iadj code is 
 operating temperature for each leakage sign, with the detector's leakage at +1 nA (comdir low)
 and -1 nA (comdir high): it is bisected for the CSA output level nearest half the supply, which
 falls with the code on the pull half and rises with it on the push half, and is then stepped down
-while the reset's decay time tau_f is short of 20 us. A trim error fails the bench when code 0 is
-still short. The Iadj search reads the CSA output, an inner net with no pin: on silicon it needs a
-test path to that net, which is not built yet and stands in `signoff/pending` (`trim-access`).
+while the reset's decay time tau_f is short of 20 us. The Iadj search reads the CSA output through
+the test pin `test_out` with `test_en` high, as a tester would, with 22 pF of pad and probe on the
+pin, and sets `test_en` low when it is done. A search that finds no code goes on at the code of the
+longest tau_f and counts in the figure trim_failures, which the project rows trim (every corner)
+and trim_mismatch (ten mismatch samples) hold at 0.
 
 ## Quick start
 
@@ -153,6 +163,8 @@ prints that list.
 | tau[2:0] | input | peaking-time trim code |
 | en, hold, fast, boost | input | from the sequencer |
 | clk, rst_n, pd, ready | logic | sequencer clock (10 MHz), reset, power-down request and ready flag |
+| test_en | input | high connects the CSA output to `test_out` for the Iadj trim, low in operation |
+| test_out | output | CSA output level while `test_en` is high, for the tester; open otherwise |
 
 ## Wake-up sequence
 

@@ -45,6 +45,8 @@ sampling capacitor.
 | rst_n | input | sequencer reset, asynchronous, active low |
 | pd | input | power-down request, synchronised to `clk` inside |
 | ready | output | high once the baseline has settled after a wake-up |
+| test_en | input | high connects the CSA output to `test_out` for the Iadj trim; low in operation |
+| test_out | output | CSA output level while `test_en` is high, for a tester's DC reading; open otherwise |
 
 The signals en, hold, fast and boost run between the sequencer and the analog blocks and have no
 pins.
@@ -98,10 +100,11 @@ Two codes are trimmed once in production and then held.
 | Code | Sets | How to trim |
 |---|---|---|
 | tau[2:0] | the shaper's time constants | at 27 C, with +1 nA and comdir low, inject 10000 e and bisect for a 1.5 us peak |
-| iadj[3:0] | the CSA output level and the reset's decay time tau_f | at the operating temperature and for each leakage sign, bisect for the CSA output level nearest half the supply, then step the code down while tau_f is short of 20 us |
+| iadj[3:0] | the CSA output level and the reset's decay time tau_f | at the operating temperature and for each leakage sign, with `test_en` high, bisect for the level at `test_out` nearest half the supply, then step the code down while the decay at `test_out` gives tau_f short of 20 us |
 
-The Iadj trim reads the CSA output, which has no pin yet, so a test path to it must still be added
-before the trim can run on silicon.
+Set `test_en` low once the codes are set. When no Iadj code reaches a tau_f of 20 us, the trim
+keeps the code of the longest tau_f and counts the search as failed, so a failed search marks the
+part as faulty rather than stopping the test.
 
 ## Performance
 
