@@ -96,8 +96,6 @@ CROSSING_JOBS ?= 2
 .PHONY: crossings dr4 dr7-train dr10 dr11 model-records datasheet-plots
 
 # Run each block's shortest bench at the four crossings
-# The operating-point bench probes devices by their schematic names, which the flat extraction does
-# not keep, so it runs on the schematic core, whose operating point is the same.
 crossings: deps rtl layout extract
 	@mkdir -p $(RECORDS)/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
@@ -105,8 +103,7 @@ crossings: deps rtl layout extract
 	done; done | xargs -P $(CROSSING_JOBS) -n 2 sh -c '\
 	  log=$(RECORDS)/crossings/$$0.$$1.log; \
 	  echo "== $$0 at $$1 started"; start=$$(date +%s); \
-	  view=; [ $$0 = oppoints ] && view=--schematic; \
-	  signoff sim crossings/adapulse.toml $$0 --corner $$1 --samples 0 -j 1 $$view \
+	  signoff sim crossings/adapulse.toml $$0 --corner $$1 --samples 0 -j 1 \
 	    --out $(RECORDS)/crossings/$$0.$$1 > $$log 2>&1; status=$$?; \
 	  echo "== $$0 at $$1 exited $$status after $$(( $$(date +%s) - start )) s"; head -n 1 $$log; \
 	  exit $$status'
