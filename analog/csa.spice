@@ -51,9 +51,10 @@ XHDP in hold_e in vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=5 ad=7.25 as=7.25 p
 
 * trim test path
 * Pass csa_out to test_out while test_en is high, for the Iadj trim's level and decay readings.
-* The tester reads a DC level, so the switches are minimum size for the least load on csa_out when off.
-XTN csa_out test_en test_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, passes the level near half the supply with XTP
-XTP csa_out test_b test_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum logic ratio
+* Near half the supply at 1.62 V and 0 C both switches sit close to threshold, so they are sized
+* for the tester's 22 pF to follow csa_out through the trim's decay reading.
+XTN csa_out test_en test_out vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ with XTP at most 9.5 kohm at ss_cold, 0.2 us into 22 pF
+XTP csa_out test_b test_out vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ twice XTN for mobility
 XTIN test_b test_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XTIP test_b test_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ balanced edges
 

@@ -56,8 +56,8 @@ MOS = [
     ("XJP1", "p", 1, 0.15, 1, 1, "p2", "hd_b", "p1"),
     ("XJP2", "p", 1, 0.15, 1, 1, "p2", "cd_p", "p1"),
     # trim test path
-    ("XTN", "n", 1, 0.15, 1, 1, "csa_out", "test_en", "test_out"),
-    ("XTP", "p", 2, 0.15, 1, 1, "csa_out", "test_b", "test_out"),
+    ("XTN", "n", 10, 0.15, 2, 1, "csa_out", "test_en", "test_out"),
+    ("XTP", "p", 20, 0.15, 4, 1, "csa_out", "test_b", "test_out"),
     ("XTIN", "n", 1, 0.15, 1, 1, "test_b", "test_en", "vss"),
     ("XTIP", "p", 2, 0.15, 1, 1, "test_b", "test_en", "vdd"),
 ]

@@ -69,6 +69,9 @@ tt / ss_cold / ff_hot, or the worst sample of the ten.
 
 The codes each bench ran at: tau code 2, 0 and 5 at tt, ss_cold and ff_hot, and Iadj codes 9 and
 7 (tt), 0 and 2 (ss_cold), 15 and 11 (ff_hot) for +1 and -1 nA, each trimmed inside the bench.
+Since the trim reads the CSA output through the test pin, `signoff sim signoff/adapulse.toml noise
+--corner tt,ss_cold,ff_hot` (working tree of branch infra) trims the same codes except 9 in place of
+11 for -1 nA at ff_hot, and reads the same ENC at every corner.
 
 The model, sequencer and flow rows come from the clean-clone CI run of commit 8a00a73 on
 2026-12-24, which took 1473 s on 8 cores (signoff/adapulse.toml 1460 s and signoff/core.toml
@@ -103,7 +106,7 @@ then signoff/core.toml lists the core alone, and `signoff run signoff/core.toml 
 The drawn core (`layout/core.py`) holds 110 devices after the finger merge, each under its
 schematic name, and the trim's test path. `signoff run signoff/core.toml --only drc,lvs,pex`
 (working tree of branch infra) passed: its ports and devices match the schematic in LVS, KLayout
-and Magic find no DRC error, and the cell is 242.5 by 710.0 um.
+and Magic find no DRC error, and the cell is 242.5 by 717.0 um.
 
 ## Production trim
 
