@@ -38,6 +38,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TRIM_INCLUDE = ".include benches/trim.inc"
 CODES_FILE = "trim_codes.txt"
 CODE_NAMES = ("tau_code", "iadj_code_pos", "iadj_code_neg")
+SEQUENCER_LINK = "sequencer.vvp"
 
 
 class BenchError(RuntimeError):
@@ -154,6 +155,31 @@ def fcs_prefix(netlist):
     raise BenchError(f"{netlist}: neither an fcs subckt nor flat xfcs_ nets")
 
 
+def with_sequencer(body, folder, vvp):
+    """The deck's lines with benches/sequencer.spice inlined, its d_cosim reading VVP through a link in FOLDER.
+
+    ngspice lowercases the sim_args path, so the model names the link by its bare file name, which
+    ngspice opens from the run folder (its working directory) wherever that folder lies.
+    """
+    vvp = Path(vvp)
+    if not vvp.is_file():
+        raise BenchError(f"{vvp} is missing; run make rtl")
+    link = folder / SEQUENCER_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(vvp.resolve())
+    model = (ROOT / "benches" / "sequencer.spice").read_text()
+    if "$SEQUENCER" not in model:
+        raise BenchError("benches/sequencer.spice names no $SEQUENCER path")
+    lines = []
+    for line in body:
+        if line.strip().lower() == ".include benches/sequencer.spice":
+            lines += model.replace("$SEQUENCER", SEQUENCER_LINK).splitlines()
+        else:
+            lines.append(line)
+    return lines
+
+
 def main(bench, tag="", settings=(), codes=""):
     """Run benches/BENCH.sp, after an awake operating-point pass where it includes the sequencer.
 
@@ -224,16 +250,7 @@ def main(bench, tag="", settings=(), codes=""):
     print("\n".join(lines))
 
     # Wake with the sequencer
-    vvp = ROOT / "build" / "rtl" / "sequencer.vvp"
-    if not vvp.is_file():
-        raise BenchError(f"{vvp} is missing; run make rtl")
-    wake_body = []
-    for line in body:
-        if line.strip().lower() == ".include benches/sequencer.spice":
-            text = (ROOT / "benches" / "sequencer.spice").read_text()
-            wake_body += text.replace("$ROOT", str(ROOT)).splitlines()
-        else:
-            wake_body.append(line)
+    wake_body = with_sequencer(body, folder, ROOT / "build" / "rtl" / "sequencer.vvp")
     log = run_ngspice(folder, name, preamble + parameters + wake_body + control)
     if draw is not None and mismatch_draws(log) != {draw}:
         raise BenchError(f"{name}.log: mismatch draw {sorted(mismatch_draws(log))} differs from the trim's {draw}")

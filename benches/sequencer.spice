@@ -3,7 +3,7 @@
 * state and every clock edge then counts twice.
 
 .model seq_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p)
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$SEQUENCER"]
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n)
 
 .subckt wakeup_logic clk_a rst_a pd_a en hold fast boost ready
