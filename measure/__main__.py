@@ -12,6 +12,7 @@ from measure import coupling, enc, inl, pulse, settle
 from measure.waveform import MeasureError, read_wrdata
 
 ELECTRON_FC = 1.602176634e-4
+LEVEL_TOLERANCE = 1e-3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -64,7 +65,17 @@ def function_bench(folder):
     values = deck_values(folder, "function.log")
     start = need(values, "inject_s")
     charge = need(values, "charge_e")
+    ready = need(values, "ready_s")
+    _, awake = awake_levels(folder, "function", "")
     time, traces = read_wrdata(folder / "function.dat", ["out"])
+    level = pulse.baseline(time, traces["out"], start)
+    print(f"ready at {1e6 * ready:.2f} us, charge at {1e6 * start:.2f} us; out {level:.4f} V before the "
+          f"charge against {awake:.4f} V awake")
+    if ready >= start:
+        raise MeasureError("the charge enters before ready")
+    if abs(level - awake) > LEVEL_TOLERANCE:
+        raise MeasureError(f"out is {1e3 * (level - awake):+.2f} mV from its awake level before the charge, "
+                           f"more than {1e3 * LEVEL_TOLERANCE:g} mV")
     _, height = pulse.peak(time, traces["out"], start)
     report("gain_mv_fc", 1e3 * height / (charge * ELECTRON_FC))
 
@@ -191,7 +202,7 @@ def value_at(time, value, when):
 
 
 def wake_case(folder, bench, tag):
-    """Release-to-settled time of one wake-up, with the checks of the detector network."""
+    """Release-to-settled time of one wake-up and the largest excursion of `out` once ready."""
     name = f"{bench}_{tag}" if tag else bench
     values = deck_values(folder, f"{name}.log")
     release, ready = need(values, "release_s"), need(values, "ready_s")
@@ -205,8 +216,10 @@ def wake_case(folder, bench, tag):
         settling = time[-1] - release
         note = " (not settled by the end of the trace; the figure is the trace length, a lower bound)"
     wake = max(ready - release, settling)
+    excursion = settle.excursion(time, traces["out"], ready, settled)
     print(f"case {name}: ready {1e6 * (ready - release):.2f} us after release, baseline within 5 mV "
           f"of {settled:.4f} V after {1e6 * settling:.2f} us{note}")
+    print(f"case {name}: out strays at most {1e3 * excursion:.2f} mV from {settled:.4f} V once ready")
     print(f"case {name}: in starts at {traces['in'][0]:.4f} V, V* is {v_star:.4f} V")
     print(f"case {name}: detector network current at ready {1e12 * network:.2f} pA")
     if "hold_open_s" in values:
@@ -222,17 +235,21 @@ def wake_case(folder, bench, tag):
         print(f"case {name}: awake drains, M1 {values['drain_m1_v']:.4f} V against M2 "
               f"{values['drain_m2_v']:.4f} V, M1P {values['drain_m1p_v']:.4f} V against M2P "
               f"{values['drain_m2p_v']:.4f} V")
-    return wake
+    return wake, excursion
 
 
 # Wake-up at both leakage signs
 def wakeup_bench(folder):
-    report("wake_us", 1e6 * settle.worst([wake_case(folder, "wakeup", tag) for tag in ("pos", "neg")]))
+    cases = [wake_case(folder, "wakeup", tag) for tag in ("pos", "neg")]
+    report("wake_us", 1e6 * settle.worst([wake for wake, _ in cases]))
+    report("excursion_mv", 1e3 * settle.worst([excursion for _, excursion in cases]))
 
 
 # Cold start from a supply ramp
 def startup_bench(folder):
-    report("settle_us", 1e6 * wake_case(folder, "startup", ""))
+    wake, excursion = wake_case(folder, "startup", "")
+    report("settle_us", 1e6 * wake)
+    report("excursion_mv", 1e3 * excursion)
 
 
 # Supply current asleep and awake

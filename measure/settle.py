@@ -31,6 +31,16 @@ def settling_time(time, value, start, tolerance, final=None):
     return float(times[last + 1] - start)
 
 
+def excursion(time, value, start, final):
+    """Largest distance of the trace from `final` at or after `start`, either side."""
+    time, value = check_trace(time, value, "excursion")
+    start = finite(start, "excursion start")
+    final = finite(final, "excursion final value")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("excursion: start lies outside the trace")
+    return float(np.max(np.abs(value[time >= start] - final)))
+
+
 def worst(figures):
     """The largest of several figures (for example both leakage signs)."""
     figures = [finite(figure, "figure") for figure in figures]

@@ -145,6 +145,41 @@ def test_unsettled_trace_fails():
         settle.settling_time(time, values["v"], 0.0, 5e-3, final=0.8)
 
 
+def test_excursion_of_a_known_decay():
+    time, values = load("decay.dat")
+    assert settle.excursion(time, values["v"], 1e-6, 0.9) == pytest.approx(0.1 * math.exp(-0.5), rel=1e-3)
+
+
+@pytest.mark.parametrize("steps", [(3e-3, -7e-3), (-7e-3, 3e-3)])
+def test_excursion_takes_the_larger_side_in_either_order(steps):
+    time = np.linspace(0.0, 10e-6, 1001)
+    value = np.full_like(time, 0.95)
+    value[(time > 2e-6) & (time < 3e-6)] += steps[0]
+    value[(time > 6e-6) & (time < 7e-6)] += steps[1]
+    assert settle.excursion(time, value, 1e-6, 0.95) == pytest.approx(7e-3, rel=1e-9)
+
+
+def test_excursion_before_start_is_ignored():
+    time, values = load("decay.dat")
+    late = settle.excursion(time, values["v"], 4e-6, 0.9)
+    assert late == pytest.approx(0.1 * math.exp(-2.0), rel=1e-3)
+    assert late < 0.5 * settle.excursion(time, values["v"], 0.0, 0.9)
+
+
+def test_excursion_from_outside_the_trace_fails():
+    time, values = load("decay.dat")
+    with pytest.raises(MeasureError, match="outside"):
+        settle.excursion(time, values["v"], time[-1] + 1e-6, 0.9)
+
+
+def test_excursion_of_a_garbled_trace_fails():
+    time, values = load("decay.dat")
+    garbled = values["v"].copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasureError):
+        settle.excursion(time, garbled, 0.0, 0.9)
+
+
 @pytest.mark.parametrize("figures", [[3.0, 7.0], [7.0, 3.0]])
 def test_worst_of_two_in_either_order(figures):
     assert settle.worst(figures) == 7.0
