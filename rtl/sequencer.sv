@@ -6,7 +6,7 @@ module sequencer #(
     parameter int START_CYCLES  = 15,
     parameter int ALIGN_CYCLES  = 20,
     parameter int BOOST_CYCLES  = 50,
-    parameter int SETTLE_CYCLES = 60
+    parameter int SETTLE_CYCLES = 140
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -5,8 +5,8 @@
 module sequencer_reset_tb;
 
     localparam int RESET_CYCLES = 5;
-    localparam int CYCLES       = 800;
-    localparam int WAKE_HOLD    = 200;
+    localparam int CYCLES       = 900;
+    localparam int WAKE_HOLD    = 300;
 
     logic clk = 1'bx, rst_n = 1'bx, pd = 1'bx;
     logic en, hold, fast, boost, ready;

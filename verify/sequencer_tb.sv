@@ -7,7 +7,7 @@ module sequencer_check #(
     parameter int   START_CYCLES  = 15,
     parameter int   ALIGN_CYCLES  = 20,
     parameter int   BOOST_CYCLES  = 50,
-    parameter int   SETTLE_CYCLES = 60,
+    parameter int   SETTLE_CYCLES = 140,
     parameter int   RANDOM_CYCLES = 20000,
     parameter int   SEED          = 1
 ) (
