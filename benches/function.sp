@@ -1,7 +1,7 @@
 function: charge gain of the whole channel after wake-up
 .include benches/harness.spice
 .include benches/sequencer.spice
-.param charge=10000 inject=36u tau=3 iadj=8
+.param charge=10000 inject=40u tau=3 iadj=8
 .csparam charge={charge} inject={inject} half={vdd/2}
 
 * Supply, clock, reset and power-down request
@@ -18,7 +18,7 @@ Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj={iadj} tau={
 
 .control
 save in out ready
-tran 5n 44u
+tran 5n 48u
 meas tran ready_s when v(ready)=$&half rise=1
 let draw = @m.xbench.xchannel.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]
 echo "mismatch draw: $&draw"

@@ -164,7 +164,7 @@ The sequencer synchronises `pd` to the clock. Each count is a parameter of `rtl/
 | START | 1 | 1 | 1 | 0 | 0 | 1.5 us |
 | ALIGN | 1 | 1 | 0 | 0 | 0 | 2 us |
 | BOOST | 1 | 0 | 0 | 1 | 0 | 5 us |
-| SETTLE | 1 | 0 | 0 | 0 | 0 | 6 us |
+| SETTLE | 1 | 0 | 0 | 0 | 0 | 14 us |
 | READY | 1 | 0 | 0 | 0 | 1 | `pd` high |
 
 ALIGN keeps `hold` closed after the extra START current is switched off, so `in` settles to the

@@ -72,10 +72,10 @@ Drive `pd` low to wake the channel and high to put it to sleep. The sequencer sy
 | START | 1 | 1 | 1 | 0 | 0 | 1.5 us |
 | ALIGN | 1 | 1 | 0 | 0 | 0 | 2 us |
 | BOOST | 1 | 0 | 0 | 1 | 0 | 5 us |
-| SETTLE | 1 | 0 | 0 | 0 | 0 | 6 us |
+| SETTLE | 1 | 0 | 0 | 0 | 0 | 14 us |
 | READY | 1 | 0 | 0 | 0 | 1 | `pd` high |
 
-`ready` rises 14.5 us after the synchroniser sees `pd` low. Take data only while `ready` is high:
+`ready` rises 22.5 us after the synchroniser sees `pd` low. Take data only while `ready` is high:
 the baseline is then within 5 mV of its settled value at every corner. `pd` high returns the
 channel to SLEEP from any state, and `rst_n` low forces SLEEP. A cold power-up passes through the
 same states.

@@ -205,3 +205,52 @@ because signoff/core.toml simulated Magic's extraction with one device for each 
 Fix: signoff/core.toml simulates the merged extraction (build/extracted/core_fingers.spice) as the
 channel's configuration does. The clean-clone CI run of commit 007ecda then took 1073 s, with
 214 s for signoff/core.toml.
+
+## The baseline moved after ready
+In the CI run of 7ebee7b `ready` rose 14.74 us after release, but on the extracted core `out` left
+its 5 mV band for the last time 20.47 us after release at ss_cold (-1 nA) and 20.85 us at ff_hot
+(+1 nA), so the baseline was still moving while `ready` was high. `signoff sim` of the wakeup bench
+at both corners on commit 0765b69 read the same figures. Copies of its decks in the run folder, with
+every CSA bias line and the CSA output saved, and with chosen lines held at their awake levels from
+the end of boost by a switch to an ideal source, traced two causes.
+
+The bias input filter's bypass opened with the line filters at the end of boost. Its switch charge
+stepped `ibf` by -0.09 mV at ss_cold, which moved every replica at once (`nb1` by +0.9 mV, `nb2` by
++0.6 mV) just as their own filters closed. The filtered lines then crept after them with time
+constants of 120 to 260 us and carried V* with them, and the detector capacitance turns a drift of
+V* of 1 to 2 uV/us into 30 to 50 pA at the input. `out` sat 5 to 7 mV low from 10 to 21 us at -1 nA
+and 1.1 mV low until the end of the trace at +1 nA. Holding the five filtered lines at their awake
+levels from the end of boost removed the drift of `in` at ss_cold.
+
+The second cause is the step of the CSA output level when boost ends. M4 carries B times the
+leakage through the Rs that boost had shorted by 90 %, so the level moves by about 0.9 B I_leak Rs
+(150 to 250 mV at 1 nA), and the unboosted reset brings it back within about tau_f. M1's current
+collapses and recovers meanwhile, and the gate node `x` rises by about 70 mV between 12 and 16 us.
+On the extracted core `d1` carries 2.6 fF of wiring and `n2` 68 fF rather than ten times as much,
+so the two cascode sources charge unequally and the copy on `cr` runs ahead of `in`. At ff_hot this
+gave an 8.3 mV bump at `out` 19.4 us after release, and still 5.8 mV with every CSA bias line held. The filtered
+output-leg sink line `nb2f` is also pulled by the moving CSA output: holding it alone halved the
+-1 nA offset at ss_cold.
+
+Fix: the bias input filter's bypass opens at hold release, so the replicas take their step while
+the line filters are still bypassed and the filtered lines follow within BOOST. SETTLE lasts 14 us
+(140 cycles), so `ready` rises 22.74 us after release, once the reset has brought the CSA output
+back. `signoff sim` of commit db423cb read a largest excursion of `out` after `ready` of 2.92 mV at
+ff_hot and 3.70 mV at ss_cold (-1 nA), and 0.42 mV at ss_cold (+1 nA) where the old trace held
+-1.1 mV. The level step itself belongs to the FCS boost, and the `n2` wiring to the core's drawing.
+
+## Open: the wake-up stretch row
+The stretch row asks for `ready` and a settled baseline within 15 us of release. With the present
+boost the baseline needs 12 to 14 us after boost ends (see the entry above), and boost ends 8.74 us
+after release, so no choice of counts reaches 15 us while `out` stays within 5 mV once `ready` is
+high. Three attempts, each a wake-up at ff_hot and ss_cold on the extracted core:
+1. The counts of 7ebee7b, `ready` at 14.74 us: `out` strayed 8.33 mV (ff_hot, +1 nA) and 6.17 mV
+   (ss_cold, -1 nA) after `ready`, in copies of the decks of the `signoff sim` runs of commit 0765b69.
+2. The bias input filter's bypass on hold, counts unchanged (copies of those decks with the bias
+   cell changed): 9.03 mV at ff_hot and 6.04 mV at ss_cold after 14.74 us.
+3. Every filtered CSA bias line held at its awake level from the end of boost (the same copies):
+   5.84 mV at ff_hot from the copy's cascode sources, and 2.34 mV at ss_cold. A bias line alone can
+   therefore not bring the ff_hot excursion under 5 mV at 14.74 us.
+Best figure: 22.74 us at every corner with the 5 mV excursion row met (commit db423cb). The row
+needs a boost that leaves the CSA output level where the unboosted reset holds it, or a `n2` drawn
+at ten times the capacitance of `d1`.
