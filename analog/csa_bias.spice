@@ -31,8 +31,8 @@ XMB0 ib_core ib_core vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11
 * Low-pass the diode line once more before it fans out, because every copy below multiplies the
 * reference and mirror noise of ib_core by the 95x and 25x sink ratios.
 * Open this bypass at hold release, ahead of the line filters. Its switch charge steps ibf by about
-* 0.1 mV, which moves every replica by up to 1 mV; the line filters then still follow within BOOST,
-* where a step after their bypass opens would drift V* for hundreds of microseconds.
+* 0.1 mV and every replica by up to 1 mV, which the line filters still follow within BOOST. The same
+* step after their bypass opens drifts V* for hundreds of microseconds.
 XRFIB ib_core ibf vss sky130_fd_pr__res_high_po w=0.35 l=24085 $ 24 Mohm, 0.5 kHz with 14 pF of cap and gate
 XCFIB vdd ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32 $ 12 pF, small so the line slews within 1 us of en
 XBNIB ib_core hold_p ibf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass

@@ -12,6 +12,7 @@ Vrst rst_a 0 pwl(0 {vdd} 1n {vdd} 2n 0 200n 0 202n {vdd})
 Vpd pd_a 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 
 * Channel at +1 nA on the pull half
+* The charge enters 15 us after ready, once the baseline lies within 1 mV of its awake level.
 Xlogic clk_a rst_a pd_a en hold fast boost ready wakeup_logic
 Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj={iadj} tau={tau} step={charge*1.602176634e-19/100f} tstart={inject}
 .ic v(xbench.xdetector.shot)={vawake}
