@@ -237,8 +237,8 @@ the line filters are still bypassed and the filtered lines follow within BOOST. 
 (140 cycles), so `ready` rises 22.74 us after release, once the reset has brought the CSA output
 back. `signoff sim` of commit db423cb read a largest excursion of `out` after `ready` of 2.92 mV at
 ff_hot and 3.70 mV at ss_cold (-1 nA), and 0.42 mV at ss_cold (+1 nA) where the old trace held
--1.1 mV. At tt the baseline settled 10.6 and 11.2 us after release, and in the ten mismatch samples
-at tt by 19.87 us at the latest, with at most 4.04 mV after `ready` (sample 7, a slow tail through
+-1.1 mV. At tt (the same circuits, runs on commit 7708cea) the baseline settled 10.6 and 11.2 us
+after release, and in the ten mismatch samples at tt by 19.87 us at the latest, with at most 4.04 mV after `ready` (sample 7, a slow tail through
 the pair's mismatch). The cold start read 3.48 mV at ff_hot and 0.40 mV at ss_cold after `ready`. The level step itself belongs to the FCS boost, and the `n2` wiring to the core's drawing.
 
 ## Open: the wake-up stretch row
