@@ -227,8 +227,11 @@ leakage through the Rs that boost had shorted by 90 %, so the level moves by abo
 (150 to 250 mV at 1 nA), and the unboosted reset brings it back within about tau_f. M1's current
 collapses and recovers meanwhile, and the gate node `x` rises by about 70 mV between 12 and 16 us.
 On the extracted core `d1` carries 2.6 fF of wiring and `n2` 68 fF rather than ten times as much,
-so the two cascode sources charge unequally and the copy on `cr` runs ahead of `in`. At ff_hot this
-gave an 8.3 mV bump at `out` 19.4 us after release, and still 5.8 mV with every CSA bias line held. The filtered
+so the two cascode sources charge unequally and the copy on `cr` runs ahead of `in`. At ff_hot `out`
+dipped by 6.6 mV 12 us after release and rose 8.3 mV above its level at 19.4 us, and still 5.8 mV
+with every CSA bias line held. With 4.2 fF added to `d1` in a copy of the deck the dip vanished and
+the bump at 19.4 us fell to 4 mV, but a broad rise of 9 mV remained between 13 and 18 us, so the
+moving CSA output reaches `out` by more than the cascode sources alone. The filtered
 output-leg sink line `nb2f` is also pulled by the moving CSA output: holding it alone halved the
 -1 nA offset at ss_cold.
 
@@ -254,5 +257,4 @@ high. Three attempts, each a wake-up at ff_hot and ss_cold on the extracted core
    5.84 mV at ff_hot from the copy's cascode sources, and 2.34 mV at ss_cold. A bias line alone can
    therefore not bring the ff_hot excursion under 5 mV at 14.74 us.
 Best figure: 22.74 us at every corner with the 5 mV excursion row met (commit db423cb). The row
-needs a boost that leaves the CSA output level where the unboosted reset holds it, or a `n2` drawn
-at ten times the capacitance of `d1`.
+needs a boost that leaves the CSA output level where the unboosted reset holds it.
