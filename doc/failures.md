@@ -228,10 +228,11 @@ leakage through the Rs that boost had shorted by 90 %, so the level moves by abo
 collapses and recovers meanwhile, and the gate node `x` rises by about 70 mV between 12 and 16 us.
 On the extracted core `d1` carries 2.6 fF of wiring and `n2` 68 fF rather than ten times as much,
 so the two cascode sources charge unequally and the copy on `cr` runs ahead of `in`. At ff_hot `out`
-dipped by 6.6 mV 12 us after release and rose 8.3 mV above its level at 19.4 us, and still 5.8 mV
-with every CSA bias line held. With 4.2 fF added to `d1` in a copy of the deck the dip vanished and
-the bump at 19.4 us fell to 4 mV, but a broad rise of 9 mV remained between 13 and 18 us, so the
-moving CSA output reaches `out` by more than the cascode sources alone. The filtered
+dipped by 7.4 mV 12 us after release and rose 8.3 mV above its level at 19.4 us, and still 5.8 mV
+with every CSA bias line held. With the present bias cell and 4.2 fF added to `d1` in a copy of the
+deck, the dip turned into +2.5 mV and the bump at 19.4 us fell from 9.0 to 4.0 mV, but a broad rise
+of 9 mV remained between 13 and 18 us, so the moving CSA output reaches `out` by more than the
+cascode sources alone. The filtered
 output-leg sink line `nb2f` is also pulled by the moving CSA output: holding it alone halved the
 -1 nA offset at ss_cold.
 
