@@ -227,8 +227,12 @@ leakage through the Rs that boost had shorted by 90 %, so the level moves by abo
 (150 to 250 mV at 1 nA), and the unboosted reset brings it back within about tau_f. M1's current
 collapses and recovers meanwhile, and the gate node `x` rises by about 70 mV between 12 and 16 us.
 On the extracted core `d1` carries 2.6 fF of wiring and `n2` 68 fF rather than ten times as much,
-so the two cascode sources charge unequally and the copy on `cr` runs ahead of `in`. At ff_hot this
-gave an 8.3 mV bump at `out` 19.4 us after release, and still 5.8 mV with every CSA bias line held. The filtered
+so the two cascode sources charge unequally and the copy on `cr` runs ahead of `in`. At ff_hot `out`
+dipped by 7.4 mV 12 us after release and rose 8.3 mV above its level at 19.4 us, and still 5.8 mV
+with every CSA bias line held. With the present bias cell and 4.2 fF added to `d1` in a copy of the
+deck, the dip turned into +2.5 mV and the bump at 19.4 us fell from 9.0 to 4.0 mV, but a broad rise
+of 9 mV remained between 13 and 18 us, so the moving CSA output reaches `out` by more than the
+cascode sources alone. The filtered
 output-leg sink line `nb2f` is also pulled by the moving CSA output: holding it alone halved the
 -1 nA offset at ss_cold.
 
@@ -237,7 +241,9 @@ the line filters are still bypassed and the filtered lines follow within BOOST. 
 (140 cycles), so `ready` rises 22.74 us after release, once the reset has brought the CSA output
 back. `signoff sim` of commit db423cb read a largest excursion of `out` after `ready` of 2.92 mV at
 ff_hot and 3.70 mV at ss_cold (-1 nA), and 0.42 mV at ss_cold (+1 nA) where the old trace held
--1.1 mV. The level step itself belongs to the FCS boost, and the `n2` wiring to the core's drawing.
+-1.1 mV. At tt (the same circuits, runs on commit 7708cea) the baseline settled 10.6 and 11.2 us
+after release, and in the ten mismatch samples at tt by 19.87 us at the latest, with at most 4.04 mV after `ready` (sample 7, a slow tail through
+the pair's mismatch). The cold start read 3.48 mV at ff_hot and 0.40 mV at ss_cold after `ready`. The level step itself belongs to the FCS boost, and the `n2` wiring to the core's drawing.
 
 ## Open: the wake-up stretch row
 The stretch row asks for `ready` and a settled baseline within 15 us of release. With the present
@@ -252,5 +258,4 @@ high. Three attempts, each a wake-up at ff_hot and ss_cold on the extracted core
    5.84 mV at ff_hot from the copy's cascode sources, and 2.34 mV at ss_cold. A bias line alone can
    therefore not bring the ff_hot excursion under 5 mV at 14.74 us.
 Best figure: 22.74 us at every corner with the 5 mV excursion row met (commit db423cb). The row
-needs a boost that leaves the CSA output level where the unboosted reset holds it, or a `n2` drawn
-at ten times the capacitance of `d1`.
+needs a boost that leaves the CSA output level where the unboosted reset holds it.
