@@ -189,13 +189,14 @@ extract signoff/core.toml core` refused to run on a clean clone, because that fi
 extraction it was about to write (clean-clone CI of commit 4974244, stopped after 9 s).
 Fix: the entry comes from a [vars] value that `make extract` sets empty.
 
-## Open: the planted hold fault voided the extraction, then stopped at the trim
+## The planted hold fault voided the extraction, then stopped at the trim
 In the clean-clone CI run of commit 95cebb0 the hold-inverted fault still patched the hold switch
 in analog/csa.spice. That cell is drawn now, so its copy no longer matched the extraction and
 function_tt gave no value. The patch now inverts the hold drive in the CSA bias cell, which is not
 drawn. `signoff run signoff/adapulse.toml --only faults` on commit 57b5601 then stopped the
 function bench with a trim error (no Iadj code reaches its target with the switch inverted), and
-the sign-off counts no value as not caught. It stays in `signoff/pending` as a listed miss.
+the sign-off counts no value as not caught. The trim now goes on at its nearest code (see the
+entries on the trim below).
 
 ## CI over 30 minutes
 The clean-clone CI run of commit 57b5601 was green but took 1895 s. signoff/adapulse.toml took
@@ -205,3 +206,42 @@ because signoff/core.toml simulated Magic's extraction with one device for each 
 Fix: signoff/core.toml simulates the merged extraction (build/extracted/core_fingers.spice) as the
 channel's configuration does. The clean-clone CI run of commit 007ecda then took 1073 s, with
 214 s for signoff/core.toml.
+
+## The hold fault still gave no value once the trim went on
+With a trim that goes on at its nearest code, `signoff sim signoff/adapulse.toml function --corner
+tt` on a copy with tests/faults/hold_inverted.patch (working tree of branch infra) counted 2 failed
+searches and then stopped in the measurement: with the hold switch closed once awake, `out` only
+drifts down by 13 mV after the charge, and the peak finder refuses a pulse of the wrong sign.
+Fix: the function bench reports such a pulse as a negative gain. A second run then read
+-8.161 mV/fC, and function_tt fails.
+
+## ngspice notes split the operating-point bench's lines
+The first run of the operating-point bench in every FCS state (`signoff sim signoff/adapulse.toml
+oppoints --corner tt`, working tree of branch infra) stopped in its measurement, because ngspice
+wrote "Note: Starting dynamic gmin stepping" into the middle of an echoed headroom line. Fix: the
+bench runner keeps ngspice's standard error in a notes file of its own, as the model bench already
+did, and looks for errors in both.
+
+## Minimum test switches stalled the trim at ss_cold
+With the trim's test path built from minimum switches (n 1/0.15, p 2/0.15), `signoff sim
+signoff/adapulse.toml oppoints --corner ss_cold,ff_hot` (working tree of branch infra) counted a
+failed search at ss_cold: the decay read at `test_out` gave no tau_f, so code 0 was kept. Near
+half of 1.62 V at 0 C both switches sit close to threshold, and an operating point of the pair at
+ss_cold put 95 kohm between `csa_out` and `test_out` at 0.8 V, about 2 us into the 22 pF of pad and
+probe. Fix: n 10/0.15 and p 20/0.15, at most 9.5 kohm at ss_cold. `signoff sim
+signoff/adapulse.toml noise --corner tt,ss_cold,ff_hot` then counted no failed search and read the
+ENC of the channel before the test path (253.2, 241.3 and 275.9 e). Note that at ff_hot the decay
+read through the pin runs about 1.4 % shorter than on `csa_out` itself (19.76 against 20.03 us at
+code 11 for -1 nA), so the trim there picks code 9 for -1 nA where it picked 11, on the safe side
+of 20 us.
+
+## Open: headroom at 0.1 nA in the FCS states
+The headroom row reads -20.4, -28.7 and -71.2 mV at tt, ss_cold and ff_hot (`signoff sim
+signoff/adapulse.toml oppoints --corner tt,ss_cold,ff_hot`, working tree of branch infra, with the
+test path). At 1 nA every state holds at least 27.8 mV (XMPA9 at ff_hot, boosted) and the stacked
+CSA devices at least 41 mV. The misses are all at 0.1 nA. On the push half with boost on, XMPA9
+has -20.4 mV at tt and XMPA1 -71.2 mV at ff_hot, which is the collapse of the push half's boost at
+small leakage (R16 of the design review). On the pull half at ss_cold the CSA output rises far
+enough that the output cascode XMC2 has -15.2 mV (-28.7 mV boosted), and on the push half there
+the output-leg cascode XMN2C keeps 5.2 mV. The row stands in
+`signoff/pending` until the push follower and the CSA output range give these devices their room.
