@@ -102,7 +102,7 @@ def set_parameters(lines, settings):
 
 
 def trimmed_codes(log, name):
-    """The codes and failure count that benches/trim.inc printed into a log; a missing line fails the bench."""
+    """Codes and failed searches that benches/trim.inc printed into a log; a missing line fails the bench."""
     for line in re.findall(r"^iadj trim failed: .*$", log, re.MULTILINE):
         print(line)
     codes = {}
