@@ -99,8 +99,8 @@ function pulse --corner tt` on a copy with the capacitor fault read 19.36 mV/fC,
 at code 0 and a 1.974 us peak. In the run of 8a00a73 `signoff run signoff/core.toml` ended SIGNOFF
 OPEN (DRC, LVS, extraction and the layout fault passed, core_enc open on the undrawn blocks). Since
 then signoff/core.toml lists the core alone, and `signoff run signoff/core.toml --only spec`
-(working tree of branch infra, before the test path) judged core_enc on the extracted core, met at
-253.2 / 241.3 / 275.9 e. In the run of 8a00a73
+(working tree of branch infra, with the test path) judged core_enc on the extracted core, met at
+253.2 / 241.3 / 275.9 e, with every spec item passed. In the run of 8a00a73
 `signoff run signoff/adapulse.toml` ended SIGNOFF OPEN (all 22 rows met, the hold fault open).
 
 The drawn core (`layout/core.py`) holds 110 devices after the finger merge, each under its
