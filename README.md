@@ -93,8 +93,9 @@ With the hold switch inverted the Iadj trim finds no code. In the run of 8a00a73
 function bench, so function_tt gave no value and the sign-off did not count the fault as caught.
 The trim now goes on at its nearest code, and `signoff sim signoff/adapulse.toml function --corner
 tt` on a copy with the hold fault (working tree of branch infra) read trim_failures = 2 and
--8.161 mV/fC, which fails function_tt. The other corners and a sign-off run of the faults were not
-run on this change. `signoff sim signoff/adapulse.toml
+-8.161 mV/fC, which fails function_tt. In `signoff run signoff/adapulse.toml --only faults` on the
+same tree the hold copy failed function_tt at -8.164 mV/fC (the R1 copy at 21.41 mV/fC), but that
+run was stopped in its clean pass, which simulates every row, so it gave no verdict. `signoff sim signoff/adapulse.toml
 function pulse --corner tt` on a copy with the capacitor fault read 19.36 mV/fC, with the tau trim
 at code 0 and a 1.974 us peak. In the run of 8a00a73 `signoff run signoff/core.toml` ended SIGNOFF
 OPEN (DRC, LVS, extraction and the layout fault passed, core_enc open on the undrawn blocks). Since
