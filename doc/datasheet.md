@@ -45,6 +45,8 @@ sampling capacitor.
 | rst_n | input | sequencer reset, asynchronous, active low |
 | pd | input | power-down request, synchronised to `clk` inside |
 | ready | output | high once the baseline has settled after a wake-up |
+| test_en | input | high connects the CSA output to `test_out` for the Iadj trim; low in operation |
+| test_out | output | CSA output level while `test_en` is high, for a tester's DC reading; open otherwise |
 
 The signals en, hold, fast and boost run between the sequencer and the analog blocks and have no
 pins.
@@ -72,10 +74,10 @@ Drive `pd` low to wake the channel and high to put it to sleep. The sequencer sy
 | START | 1 | 1 | 1 | 0 | 0 | 1.5 us |
 | ALIGN | 1 | 1 | 0 | 0 | 0 | 2 us |
 | BOOST | 1 | 0 | 0 | 1 | 0 | 5 us |
-| SETTLE | 1 | 0 | 0 | 0 | 0 | 6 us |
+| SETTLE | 1 | 0 | 0 | 0 | 0 | 14 us |
 | READY | 1 | 0 | 0 | 0 | 1 | `pd` high |
 
-`ready` rises 14.5 us after the synchroniser sees `pd` low. Take data only while `ready` is high:
+`ready` rises 22.5 us after the synchroniser sees `pd` low. Take data only while `ready` is high:
 the baseline is then within 5 mV of its settled value at every corner. `pd` high returns the
 channel to SLEEP from any state, and `rst_n` low forces SLEEP. A cold power-up passes through the
 same states.
@@ -98,10 +100,11 @@ Two codes are trimmed once in production and then held.
 | Code | Sets | How to trim |
 |---|---|---|
 | tau[2:0] | the shaper's time constants | at 27 C, with +1 nA and comdir low, inject 10000 e and bisect for a 1.5 us peak |
-| iadj[3:0] | the CSA output level and the reset's decay time tau_f | at the operating temperature and for each leakage sign, bisect for the CSA output level nearest half the supply, then step the code down while tau_f is short of 20 us |
+| iadj[3:0] | the CSA output level and the reset's decay time tau_f | at the operating temperature and for each leakage sign, with `test_en` high, bisect for the level at `test_out` nearest half the supply, then step the code down while the decay at `test_out` gives tau_f short of 20 us |
 
-The Iadj trim reads the CSA output, which has no pin yet, so a test path to it must still be added
-before the trim can run on silicon.
+Set `test_en` low once the codes are set. When no Iadj code reaches a tau_f of 20 us, the trim
+keeps the code of the longest tau_f and counts the search as failed, so a failed search marks the
+part as faulty rather than stopping the test.
 
 ## Performance
 

@@ -189,13 +189,14 @@ extract signoff/core.toml core` refused to run on a clean clone, because that fi
 extraction it was about to write (clean-clone CI of commit 4974244, stopped after 9 s).
 Fix: the entry comes from a [vars] value that `make extract` sets empty.
 
-## Open: the planted hold fault voided the extraction, then stopped at the trim
+## The planted hold fault voided the extraction, then stopped at the trim
 In the clean-clone CI run of commit 95cebb0 the hold-inverted fault still patched the hold switch
 in analog/csa.spice. That cell is drawn now, so its copy no longer matched the extraction and
 function_tt gave no value. The patch now inverts the hold drive in the CSA bias cell, which is not
 drawn. `signoff run signoff/adapulse.toml --only faults` on commit 57b5601 then stopped the
 function bench with a trim error (no Iadj code reaches its target with the switch inverted), and
-the sign-off counts no value as not caught. It stays in `signoff/pending` as a listed miss.
+the sign-off counts no value as not caught. The trim now goes on at its nearest code (see the
+entries on the trim below).
 
 ## CI over 30 minutes
 The clean-clone CI run of commit 57b5601 was green but took 1895 s. signoff/adapulse.toml took
@@ -205,3 +206,95 @@ because signoff/core.toml simulated Magic's extraction with one device for each 
 Fix: signoff/core.toml simulates the merged extraction (build/extracted/core_fingers.spice) as the
 channel's configuration does. The clean-clone CI run of commit 007ecda then took 1073 s, with
 214 s for signoff/core.toml.
+
+## The baseline moved after ready
+In the CI run of 7ebee7b `ready` rose 14.74 us after release, but on the extracted core `out` left
+its 5 mV band for the last time 20.47 us after release at ss_cold (-1 nA) and 20.85 us at ff_hot
+(+1 nA), so the baseline was still moving while `ready` was high. `signoff sim` of the wakeup bench
+at both corners on commit 0765b69 read the same figures. Copies of its decks in the run folder, with
+every CSA bias line and the CSA output saved, and with chosen lines held at their awake levels from
+the end of boost by a switch to an ideal source, traced two causes.
+
+The bias input filter's bypass opened with the line filters at the end of boost. Its switch charge
+stepped `ibf` by -0.09 mV at ss_cold, which moved every replica at once (`nb1` by +0.9 mV, `nb2` by
++0.6 mV) just as their own filters closed. The filtered lines then crept after them with time
+constants of 120 to 260 us and carried V* with them, and the detector capacitance turns a drift of
+V* of 1 to 2 uV/us into 30 to 50 pA at the input. `out` sat 5 to 7 mV low from 10 to 21 us at -1 nA
+and 1.1 mV low until the end of the trace at +1 nA. Holding the five filtered lines at their awake
+levels from the end of boost removed the drift of `in` at ss_cold.
+
+The second cause is the step of the CSA output level when boost ends. M4 carries B times the
+leakage through the Rs that boost had shorted by 90 %, so the level moves by about 0.9 B I_leak Rs
+(150 to 250 mV at 1 nA), and the unboosted reset brings it back within about tau_f. M1's current
+collapses and recovers meanwhile, and the gate node `x` rises by about 70 mV between 12 and 16 us.
+On the extracted core `d1` carries 2.6 fF of wiring and `n2` 68 fF rather than ten times as much,
+so the two cascode sources charge unequally and the copy on `cr` runs ahead of `in`. At ff_hot `out`
+dipped by 7.4 mV 12 us after release and rose 8.3 mV above its level at 19.4 us, and still 5.8 mV
+with every CSA bias line held. With the present bias cell and 4.2 fF added to `d1` in a copy of the
+deck, the dip turned into +2.5 mV and the bump at 19.4 us fell from 9.0 to 4.0 mV, but a broad rise
+of 9 mV remained between 13 and 18 us, so the moving CSA output reaches `out` by more than the
+cascode sources alone. The filtered
+output-leg sink line `nb2f` is also pulled by the moving CSA output: holding it alone halved the
+-1 nA offset at ss_cold.
+
+Fix: the bias input filter's bypass opens at hold release, so the replicas take their step while
+the line filters are still bypassed and the filtered lines follow within BOOST. SETTLE lasts 14 us
+(140 cycles), so `ready` rises 22.74 us after release, once the reset has brought the CSA output
+back. `signoff sim` of commit db423cb read a largest excursion of `out` after `ready` of 2.92 mV at
+ff_hot and 3.70 mV at ss_cold (-1 nA), and 0.42 mV at ss_cold (+1 nA) where the old trace held
+-1.1 mV. At tt (the same circuits, runs on commit 7708cea) the baseline settled 10.6 and 11.2 us
+after release, and in the ten mismatch samples at tt by 19.87 us at the latest, with at most 4.04 mV after `ready` (sample 7, a slow tail through
+the pair's mismatch). The cold start read 3.48 mV at ff_hot and 0.40 mV at ss_cold after `ready`. The level step itself belongs to the FCS boost, and the `n2` wiring to the core's drawing.
+
+## Open: the wake-up stretch row
+The stretch row asks for `ready` and a settled baseline within 15 us of release. With the present
+boost the baseline needs 12 to 14 us after boost ends (see the entry above), and boost ends 8.74 us
+after release, so no choice of counts reaches 15 us while `out` stays within 5 mV once `ready` is
+high. Three attempts, each a wake-up at ff_hot and ss_cold on the extracted core:
+1. The counts of 7ebee7b, `ready` at 14.74 us: `out` strayed 8.33 mV (ff_hot, +1 nA) and 6.17 mV
+   (ss_cold, -1 nA) after `ready`, in copies of the decks of the `signoff sim` runs of commit 0765b69.
+2. The bias input filter's bypass on hold, counts unchanged (copies of those decks with the bias
+   cell changed): 9.03 mV at ff_hot and 6.04 mV at ss_cold after 14.74 us.
+3. Every filtered CSA bias line held at its awake level from the end of boost (the same copies):
+   5.84 mV at ff_hot from the copy's cascode sources, and 2.34 mV at ss_cold. A bias line alone can
+   therefore not bring the ff_hot excursion under 5 mV at 14.74 us.
+Best figure: 22.74 us at every corner with the 5 mV excursion row met (commit db423cb). The row
+needs a boost that leaves the CSA output level where the unboosted reset holds it.
+## The hold fault still gave no value once the trim went on
+With a trim that goes on at its nearest code, `signoff sim signoff/adapulse.toml function --corner
+tt` on a copy with tests/faults/hold_inverted.patch (working tree of branch infra) counted 2 failed
+searches and then stopped in the measurement: with the hold switch closed once awake, `out` only
+drifts down by 13 mV after the charge, and the peak finder refuses a pulse of the wrong sign.
+Fix: the function bench reports such a pulse as a negative gain. A second run then read
+-8.161 mV/fC, and function_tt fails.
+
+## ngspice notes split the operating-point bench's lines
+The first run of the operating-point bench in every FCS state (`signoff sim signoff/adapulse.toml
+oppoints --corner tt`, working tree of branch infra) stopped in its measurement, because ngspice
+wrote "Note: Starting dynamic gmin stepping" into the middle of an echoed headroom line. Fix: the
+bench runner keeps ngspice's standard error in a notes file of its own, as the model bench already
+did, and looks for errors in both.
+
+## Minimum test switches stalled the trim at ss_cold
+With the trim's test path built from minimum switches (n 1/0.15, p 2/0.15), `signoff sim
+signoff/adapulse.toml oppoints --corner ss_cold,ff_hot` (working tree of branch infra) counted a
+failed search at ss_cold: the decay read at `test_out` gave no tau_f, so code 0 was kept. Near
+half of 1.62 V at 0 C both switches sit close to threshold, and an operating point of the pair at
+ss_cold put 95 kohm between `csa_out` and `test_out` at 0.8 V, about 2 us into the 22 pF of pad and
+probe. Fix: n 10/0.15 and p 20/0.15, at most 9.5 kohm at ss_cold. `signoff sim
+signoff/adapulse.toml noise --corner tt,ss_cold,ff_hot` then counted no failed search and read the
+ENC of the channel before the test path (253.2, 241.3 and 275.9 e). Note that at ff_hot the decay
+read through the pin runs about 1.4 % shorter than on `csa_out` itself (19.76 against 20.03 us at
+code 11 for -1 nA), so the trim there picks code 9 for -1 nA where it picked 11, on the safe side
+of 20 us.
+
+## Open: headroom at 0.1 nA in the FCS states
+The headroom row reads -20.4, -28.7 and -71.2 mV at tt, ss_cold and ff_hot (`signoff sim
+signoff/adapulse.toml oppoints --corner tt,ss_cold,ff_hot`, working tree of branch infra, with the
+test path). At 1 nA every state holds at least 27.8 mV (XMPA9 at ff_hot, boosted) and the stacked
+CSA devices at least 41 mV. The misses are all at 0.1 nA. On the push half with boost on, XMPA9
+has -20.4 mV at tt and XMPA1 -71.2 mV at ff_hot, which is the collapse of the push half's boost at
+small leakage (R16 of the design review). On the pull half at ss_cold the CSA output rises far
+enough that the output cascode XMC2 has -15.2 mV (-28.7 mV boosted), and on the push half there
+the output-leg cascode XMN2C keeps 5.2 mV. The row stands in
+`signoff/pending` until the push follower and the CSA output range give these devices their room.
