@@ -6,8 +6,8 @@
 XMF vdd y x vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follower drives the 1 pF of gate on x
 XM3 y x vss vss sky130_fd_pr__nfet_01v8 w=31 l=2 nf=5 ad=8.99 as=8.99 pd=64.9 ps=64.9 $ B = 100 against the M1 unit at its cascoded drain, set from the operating point
 XM4 y csa_out s4 s4 sky130_fd_pr__pfet_01v8 w=80 l=0.18 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ own well, short L, weak inversion: VSG near 0.6 V at ss and 0 C
-XRSA s4 rm vss sky130_fd_pr__res_high_po w=0.35 l=149.565 $ part of Rs kept during boost, tau_f near 2.8 us
-XRSB rm rt vss sky130_fd_pr__res_high_po w=0.35 l=1855.59 $ Rs = 2 Mohm with B = 100 keeps M4 near 100 nA at 1 nA of leakage
+XRSA s4 rm vss sky130_fd_pr__res_high_po w=0.35 l=190 $ part of Rs kept during boost, tau_f near 3.5 us: shorter left 49 deg at 0.1 nA and tt
+XRSB rm rt vss sky130_fd_pr__res_high_po w=0.35 l=1815.155 $ Rs = 2 Mohm with B = 100 keeps M4 near 100 nA at 1 nA of leakage
 XSB rm bst_b rt vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost shorts 90% of Rs
 XEN rt cd_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens Rs in push mode
 * Tie y to x through a capacitor, because the follower pole sits near the unity crossing of the local

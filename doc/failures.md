@@ -298,3 +298,29 @@ small leakage (R16 of the design review). On the pull half at ss_cold the CSA ou
 enough that the output cascode XMC2 has -15.2 mV (-28.7 mV boosted), and on the push half there
 the output-leg cascode XMN2C keeps 5.2 mV. The row stands in
 `signoff/pending` until the push follower and the CSA output range give these devices their room.
+## The push half's boost collapsed at small leakage
+With comdir high and boost on, the follower XMFP needs a larger VGS at its 1.1 uA boosted bias
+than at its 20 nA one, and at -0.1 nA and tt it lifted `yp` to 52 mV below vdd. XM3P and the
+Iadj sources on `yp` then ran in triode, and the boosted reset loop crossed at 2.86 kHz against
+6.48 kHz unboosted, while the stability bench read 87 degrees for it (review case R16). Once
+`yp` had its room (XMFP at w = 200 um), the same states read 25 to 30 degrees at tt, because the
+push mirror at zero leakage runs on I0 alone, about 12 nA in XM3P, and its pole sat near the
+boosted crossover. Attempts, each on the stability bench's operating point and loop gains at tt
+(zero leakage, boosted) on copies of the extracted core and the FCS bias cell:
+1. Boost currents of 200 nA and none in place of nine times Iadj: 25 and 36 degrees.
+2. I0 three times larger: 43 degrees, 49.5 with Iadj unscaled during boost.
+3. I0 about six times larger (0.52 to 0.78 nA over the corners) with Iadj unscaled: 57 to 62
+   degrees at every corner, but the CSA output then fell by up to 0.5 V during boost, and the
+   wakeup bench read 21.47 us at tt and 27.02 us at ff_hot, with `out` 19 mV off at `ready`.
+4. As 3 with nine times Iadj kept, 0.25 pF on `yp` and a 2.16 uA boosted push follower bias:
+   50.2 degrees at tt and 50.8 at ff_hot, and the wakeup bench read 17.03 and 20.65 us.
+Fix: the fourth. The stability bench now runs the push half at zero leakage and fails a state in
+which XM3, XM3P or an Iadj source has less than 0.1 V across it (fcs_headroom).
+
+## The pull half's boost vanished at ss_cold
+The level trim takes Iadj code 0 on the pull half at ss_cold, and the boost added nine times the
+trimmed current, so the boosted loop crossed at 2.81 kHz against 1.84 kHz unboosted at 0.1 nA
+(review case R18). A fixed boost current in place of nine times Iadj raised the CSA output to
+1.68 V during boost at ff_hot (code 15), where the loop gain collapsed, because nine times Iadj is
+what keeps that level across boost.
+Fix: nine times Iadj stays, and a fixed 50 nA from the Iadj unit line is added while boosted.
