@@ -42,7 +42,7 @@ XRSAP s4p rmp vss sky130_fd_pr__res_high_po w=0.35 l=199.742 $ part of Rs kept d
 XRSBP rmp rbp vss sky130_fd_pr__res_high_po w=0.35 l=1805.413 $ same Rs as the pull half
 XSBP rmp bst_p rbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost shorts 90% of Rs
 XENP rbp cd_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens Rs in pull mode
-XCFFP yp xp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF against the 0.7 pF of gate on xp, feed-forward as on the pull half
+XCFFP yp xp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, feed-forward as on the pull half; at 0.5 pF its divider into yp left the push follower loop 50 deg
 XM1P p1 xp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, same area as M1
 * Cascode M1P and the M2P units from the one gate vpc, as on the pull half, above V* and vref.
 XMC1P in vpc p1 p1 sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, because its source node is a pole of the boosted push loop at 0.1 nA

@@ -73,7 +73,7 @@ XMPA9 qa9 ia vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.
 XMFB1 x iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA puts the x pole ten times above the loop crossover
 XSFB9 x bst_p qf9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 XMFB9 qf9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=54 ad=15.66 as=15.66 pd=139.32 ps=139.32 $ 540 nA more: at 180 nA the boosted follower loop had 41 deg at ss_cold
-XMPFB1 xp iu_core vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ 60 nA puts the xp pole above the push follower loop at zero leakage
+XMPFB1 xp iu_core vss vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=30 ad=8.7 as=8.7 pd=77.4 ps=77.4 $ 300 nA puts the xp pole above the unboosted push follower loop at 1 nA, its fastest
 XSPFB9 xp bst_p qp9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=216 l=1 nf=216 ad=62.64 as=62.64 pd=557.28 ps=557.28 $ 2.16 uA more: the xp pole above the boosted follower loop at zero leakage and ff_hot
 

@@ -93,7 +93,7 @@ RES_SEGMENT = 90.0
 # MIM units: Cf and C2 share one array, the feed-forward caps stand alone
 MIM_UNIT = 6.92
 MIM_IN_GAP = 4.0
-MIM_FF = [("XCFF", 10, "y", "x"), ("XCFFP", 15.8, "yp", "xp")]
+MIM_FF = [("XCFF", 10, "y", "x"), ("XCFFP", 11.2, "yp", "xp")]
 
 # Groups of rows: substrate ring for NMOS, n-well ring for PMOS
 # Rows on in, csa_out and cr gather at the top of the NMOS group and near the bottom of the PMOS

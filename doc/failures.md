@@ -289,15 +289,30 @@ code 11 for -1 nA), so the trim there picks code 9 for -1 nA where it picked 11,
 of 20 us.
 
 ## Open: headroom at 0.1 nA in the FCS states
-The headroom row reads -20.4, -28.7 and -71.2 mV at tt, ss_cold and ff_hot (`signoff sim
+The headroom row read -20.4, -28.7 and -71.2 mV at tt, ss_cold and ff_hot (`signoff sim
 signoff/adapulse.toml oppoints --corner tt,ss_cold,ff_hot`, working tree of branch infra, with the
-test path). At 1 nA every state holds at least 27.8 mV (XMPA9 at ff_hot, boosted) and the stacked
-CSA devices at least 41 mV. The misses are all at 0.1 nA. On the push half with boost on, XMPA9
-has -20.4 mV at tt and XMPA1 -71.2 mV at ff_hot, which is the collapse of the push half's boost at
-small leakage (R16 of the design review). On the pull half at ss_cold the CSA output rises far
-enough that the output cascode XMC2 has -15.2 mV (-28.7 mV boosted), and on the push half there
-the output-leg cascode XMN2C keeps 5.2 mV. The row stands in
-`signoff/pending` until the push follower and the CSA output range give these devices their room.
+test path). At 1 nA every state held at least 27.8 mV (XMPA9 at ff_hot, boosted) and the stacked
+CSA devices at least 41 mV. The misses were all at 0.1 nA: on the push half with boost on, XMPA9
+had -20.4 mV at tt and XMPA1 -71.2 mV at ff_hot, which is the collapse of the push half's boost at
+small leakage (R16 of the design review), and at ss_cold the CSA output left the range of its own
+output cascodes. The level trim centres the CSA output at 1 nA, so what the output range must hold
+is the spread of the level between 0.1 and 1 nA and across boost: 0.48 to 1.15 V at ss_cold,
+against a window of about 0.56 to 1.10 V in which XMN2C and XMC2 keep 30 mV. Attempts, each a
+`signoff sim signoff/adapulse.toml oppoints` at the three corners on the extracted core:
+1. The repair of R16 (entry below), commit 00f161c: 60.91 mV at tt and 41.79 mV at ff_hot, met,
+   but -36.39 mV at ss_cold: XMN2C at -0.1 nA boosted (CSA output 0.477 V), and XMC2 -15.2 mV at
+   +0.1 nA unboosted (1.151 V). The six times larger I0 lowers the push half's boosted level.
+2. On a copy: M4P at 2.5/2 in place of 10/1, which lifts the push levels by about 70 mV, and the
+   XMC2 replica XMV2 three times wider, which lifts the cascode gate `vc2` and so the ceiling
+   (layout redrawn and extracted): 21.32 mV at ss_cold, but 0.80 mV at tt, where the trim
+   re-centred the 1 nA level and the boosted push level at -0.1 nA fell with it, and 14.08 mV at
+   ff_hot, where the higher `vc2` squeezed XMC1.
+Analysis: at ss_cold XMC1 keeps 69 mV and XMS2 55 to 80 mV, so moving the cascode gates can lend
+each output cascode at most about 40 mV, against the 45 mV that XMC2 and the 66 mV that XMN2C
+need. The spread itself has to shrink: a smaller boosted drop on the push half, or a level that
+depends less on the leakage. Best figure: attempt 1, 60.91 / -36.39 / 41.79 mV at tt / ss_cold /
+ff_hot, which the sources hold. The row stays in `signoff/pending`.
+
 ## The push half's boost collapsed at small leakage
 With comdir high and boost on, the follower XMFP needs a larger VGS at its 1.1 uA boosted bias
 than at its 20 nA one, and at -0.1 nA and tt it lifted `yp` to 52 mV below vdd. XM3P and the
@@ -324,3 +339,33 @@ trimmed current, so the boosted loop crossed at 2.81 kHz against 1.84 kHz unboos
 1.68 V during boost at ff_hot (code 15), where the loop gain collapsed, because nine times Iadj is
 what keeps that level across boost.
 Fix: nine times Iadj stays, and a fixed 50 nA from the Iadj unit line is added while boosted.
+
+## The FCS loops kept 50 degrees on the push follower
+After the repairs of R16 and R18 the stability bench read 50.22, 52.02 and 50.70 degrees for the
+push follower loop at tt, ss_cold and ff_hot, under the 52 degrees of the project row
+fcs_stability_margin (review case R24); every other FCS loop held 53.2 degrees or more. Its loop
+gain flattened at about -6 dB above 500 kHz, the divider of XCFFP (0.5 pF) into `yp`, and its phase
+sat near -130 degrees from 30 to 200 kHz, so moving the crossover moved the margin very little.
+Attempts, each `signoff sim signoff/adapulse.toml stability` on a copy of commit 00f161c with the
+core redrawn and extracted, push follower margin at tt / ff_hot:
+1. 0.35 and 0.4 pF on `yp` in place of 0.25 pF: 50.13 / 49.62 and 49.96 / 49.05 degrees; 0.15 pF:
+   48.85 / 48.73.
+2. Push follower bias 1.5 times larger (90 nA, and 3.24 uA boosted): 50.16 / 49.72.
+3. XCFFP at 0.25 pF: 46.4 / 46.06 with the 60 nA unboosted follower bias, whose pole then sat near
+   the crossover at 1 nA; 51.27 / 51.65 (51.46 at ss_cold) with 200 nA; XCFFP at 0.3 pF with
+   150 nA: 49.55 / 49.7.
+4. XCFFP at 0.25 pF with 300 nA: 54.11 / 54.65, and 54.11 at ss_cold (0.25 pF with 200 nA and
+   0.35 pF on `yp`: 54.49 / 54.8; 0.2 pF with 300 nA: 54.84 / 55.43).
+Fix: the fourth, with the core redrawn. The least FCS margin in those runs was 53.18 degrees (the
+pull half's boosted reset loop at 0.1 nA and tt).
+
+## The ENC stretch row missed at tt
+In the CI run of 7ebee7b the ENC at tt read 253.2 e against the stretch row's 250 e. After the
+input device (38 %) and the reset unit (17 %), the shaper's R1 and R_cr gave about 10 % of the
+output noise. Fix: R1 at 3 Mohm with 0.125 pF for the same tau_s, which doubles the first
+integrator's gain over R_cr and halves R1's share, with the second integrator's input resistor
+doubled to hold the charge gain (commit 60bd3b3), and the tau trim's range recentred (R25).
+Further room, not tried: larger filter capacitors on the CSA bias lines and on `nb2f`, and a
+longer R1, which its parasitic capacitance limits. The README's results give the figures of the
+clean-clone CI run.
+
