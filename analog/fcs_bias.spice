@@ -64,10 +64,11 @@ XMNA9 qn9 na vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.
 XSNB y bst_p qnb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 XMNB qnb iu_core vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ 50 nA, more lowers the margin at 0.1 nA and tt
 
-* Iadj into the push half, times ten during boost
+* Iadj into the push half
+* Unscaled during boost: nine more Iadj lifted the boosted push level by 0.9 Iadj Rs, up to 150 mV
+* at ff_hot (code 8) and nothing at ss_cold (code 0), which the boosted I0 below could not cover at
+* both ends. The boosted I0 holds the push level across boost in its place.
 XMPA1 yp ia vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Iadj sourced into yp
-XSPA9 yp bst_b qa9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
-XMPA9 qa9 ia vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ nine more Iadj while boosted, matches Rs/10
 
 * follower bias, 20 nA and 200 nA boosted
 XMFB1 x iu_core vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 20 nA puts the x pole ten times above the loop crossover
@@ -84,7 +85,7 @@ XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=216 l=1 nf=216 ad=62.64 as=
 * which at 0.1 nA and boost needs it small, so each node gets a fraction of a picofarad, with a
 * stronger boosted follower and a smaller XCFF in the core.
 XCY y vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: more slows the mirror inside the boosted main loop at 0.1 nA and tt
-XCYP yp vdd sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF: more slows the mirror inside the boosted loop at zero leakage
+XCYP yp vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF: the boosted I0 makes XM3P ten times faster during boost, so 0.25 pF left the boosted push follower loop 46 deg at ff_hot
 
 * cascode gates
 * Take both gates from 1 uA diodes at a fixed density, so that the M1 and M2 drains sit about 0.3 V
@@ -98,5 +99,15 @@ XMVN vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 * Copy the 100 nA line down by width and length. Its error moves only I0, never the ratio of in to cr.
 XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 100 nA diode; I0 near 0.6 nA keeps the push mirror fast at zero leakage
 XCLI0 i0_core cd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
+* Boosted I0 on the push half
+* Raise I0 during boost in push mode (6.7, 9.8 and 14 nA at ss_cold, tt and ff_hot with 64 um). The boosted reset loop holds the M1P
+* current at the leakage plus I0, and with I0 alone the push half's boosted level sat 0.12 to 0.35 V
+* under its unboosted one, which the slow unboosted reset then brought back after boost while any
+* copy mismatch put a tail of up to 10 mV on `out` past ready. The extra I0 also lets the CSA output
+* rise faster than the leakage alone allows from V* after hold release. The stacked long switches
+* keep the source off when awake: a minimum switch leaked 19 nA into the diode at ff_hot.
+XSI0B i0_core bst_b qi0 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost switch, long for a low off current
+XSI0C qi0 cd_b qi1 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ push mode only, stacked with the boost switch
+XMI0B qi1 vpc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6 $ ten copies of the 1 uA XMVR line into the I0 diode; 64 um left 4.75 mV on out after ready in the worst ss_cold sample, 80 um 3.72 mV
 
 .ends fcs_bias

@@ -51,12 +51,13 @@ echo "leakage -1n comdir 1, hold open: csa_out $&level V"
 
 * Print the headroom of the stacked CSA devices, the FCS mirrors and the Iadj sources in every FCS state
 * Each half's own mirror and Iadj sources carry current only in its own comdir setting, and the
-* boosted Iadj sources only with boost on, so each state lists the devices that conduct in it.
+* boosted current sources (the Iadj copies on the pull half, the I0 source on the push half) only
+* with boost on, so each state lists the devices that conduct in it.
 set csa = ( m.xbench.xchannel.xcore.xcsa.xmin.msky130_fd_pr__pfet_01v8 m.xbench.xchannel.xcore.xcsa.xmc1.msky130_fd_pr__pfet_01v8 m.xbench.xchannel.xcore.xcsa.xms1.msky130_fd_pr__nfet_01v8 m.xbench.xchannel.xcore.xcsa.xms1f.msky130_fd_pr__nfet_01v8 m.xbench.xchannel.xcore.xcsa.xmc2.msky130_fd_pr__pfet_01v8 m.xbench.xchannel.xcore.xcsa.xmn2c.msky130_fd_pr__nfet_01v8 m.xbench.xchannel.xcore.xcsa.xms2.msky130_fd_pr__nfet_01v8 m.xbench.xchannel.xcorebias.xcsab.xmv1.msky130_fd_pr__pfet_01v8 m.xbench.xchannel.xcorebias.xcsab.xmn4.msky130_fd_pr__nfet_01v8 m.xbench.xchannel.xcorebias.xcsab.xmv2.msky130_fd_pr__pfet_01v8 m.xbench.xchannel.xcorebias.xcsab.xmn5.msky130_fd_pr__nfet_01v8 m.xbench.xchannel.xcorebias.xcsab.xmrc.msky130_fd_pr__nfet_01v8 )
 set pull = ( m.xbench.xchannel.xcore.xfcs.xm3.msky130_fd_pr__nfet_01v8 m.xbench.xchannel.xcorebias.xfcsb.xmna1.msky130_fd_pr__nfet_01v8 )
 set pull_boost = ( m.xbench.xchannel.xcorebias.xfcsb.xmna9.msky130_fd_pr__nfet_01v8 )
 set push = ( m.xbench.xchannel.xcore.xfcs.xm3p.msky130_fd_pr__pfet_01v8 m.xbench.xchannel.xcorebias.xfcsb.xmpa1.msky130_fd_pr__pfet_01v8 )
-set push_boost = ( m.xbench.xchannel.xcorebias.xfcsb.xmpa9.msky130_fd_pr__pfet_01v8 )
+set push_boost = ( m.xbench.xchannel.xcorebias.xfcsb.xmi0b.msky130_fd_pr__pfet_01v8 )
 foreach boosting 0 1
   foreach direction 0 1
     foreach leak 100p 1n

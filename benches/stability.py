@@ -375,7 +375,7 @@ def cases(iadj_pos, iadj_neg):
 # the mirror output XM3 or XM3P, so its drop is theirs as well.
 HEADROOM = {
     0: [("XM3 and XMNA1", "XMNA1", 0), ("XMNA9", "XMNA9", 1), ("XMNB", "XMNB", 1)],
-    1: [("XM3P and XMPA1", "XMPA1", 0), ("XMPA9", "XMPA9", 1)],
+    1: [("XM3P and XMPA1", "XMPA1", 0), ("XMI0B", "XMI0B", 1)],
 }
 HEADROOM_MIN = 0.1
 

@@ -77,10 +77,13 @@ echo "tau_code = $tau_code"
 alterparam tau=$tau_code
 option temp=$corner_temp
 
-* Bisect each sign for the CSA output level nearest half the supply
+* Bisect each sign for the CSA output level nearest its target: half the supply on the push half,
+* 40 mV under it on the pull half
 * Iadj moves the level by 25 to 35 mV a code and tau_f by a few percent over the whole range, so
 * the code is chosen for the level. Half the supply leaves the CSA its gain for the pulse and the
-* pile-up above the level and for the pull-mode floor below it at every corner.
+* pile-up above the level and for the pull-mode floor below it at every corner. The pull level rises
+* by 0.33 V from 1 to 0.1 nA at ss_cold, and at half the supply XMC2 then kept -15 mV, so
+* the pull half is trimmed 40 mV lower; the pulses rise from the level.
 save out vdd xbench.test_out
 alterparam testing=1
 foreach sign 1 -1
@@ -105,7 +108,11 @@ foreach sign 1 -1
     tran 10n 0.1u
     meas tran level find v(xbench.test_out) at=50n
     meas tran supply find v(vdd) at=50n
-    let offset = level - supply / 2
+    let target = supply / 2
+    if $sign > 0
+      let target = supply / 2 - 0.04
+    end
+    let offset = level - target
     set run = $curplot
     setplot const
     let level = {$run}.level

@@ -116,8 +116,8 @@ its own mismatch sample, and prints the codes it ran at. The tau code is bisecte
 peak after 10000 e at 27 C, at the corner's process and supply, as a tester at room temperature
 would set it, and is then held at the bench's own temperature. The Iadj code is trimmed at the
 operating temperature for each leakage sign, with the detector's leakage at +1 nA (comdir low)
-and -1 nA (comdir high): it is bisected for the CSA output level nearest half the supply, which
-falls with the code on the pull half and rises with it on the push half, and is then stepped down
+and -1 nA (comdir high): it is bisected for the CSA output level nearest half the supply on the push
+half and 40 mV under it on the pull half, which falls with the code on the pull half and rises with it on the push half, and is then stepped down
 while the reset's decay time tau_f is short of 20 us. The Iadj search reads the CSA output through
 the test pin `test_out` with `test_en` high, as a tester would, with 22 pF of pad and probe on the
 pin, and sets `test_en` low when it is done. A search that finds no code goes on at the code of the

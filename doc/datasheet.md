@@ -87,8 +87,8 @@ same states.
 ## Leakage and comdir
 
 Set `comdir` to the sign of the detector's leakage: low when leakage flows into `in`, high when it
-flows out. The push half carries a fixed sink of about 0.1 nA on `in`, so comdir high also serves a
-pixel whose leakage is near zero. The baseline at `out` moves with the leakage by about
+flows out. The push half carries a fixed sink of 0.52 to 0.78 nA on `in` over the corners (raised to a few
+nanoamperes during boost), so comdir high also serves a pixel whose leakage is near zero. The baseline at `out` moves with the leakage by about
 -90 mV/nA at the typical corner.
 
 ![Baseline against leakage](baseline.png)
@@ -100,7 +100,7 @@ Two codes are trimmed once in production and then held.
 | Code | Sets | How to trim |
 |---|---|---|
 | tau[2:0] | the shaper's time constants | at 27 C, with +1 nA and comdir low, inject 10000 e and bisect for a 1.5 us peak |
-| iadj[3:0] | the CSA output level and the reset's decay time tau_f | at the operating temperature and for each leakage sign, with `test_en` high, bisect for the level at `test_out` nearest half the supply, then step the code down while the decay at `test_out` gives tau_f short of 20 us |
+| iadj[3:0] | the CSA output level and the reset's decay time tau_f | at the operating temperature and for each leakage sign, with `test_en` high, bisect for the level at `test_out` nearest half the supply (40 mV under it for +1 nA), then step the code down while the decay at `test_out` gives tau_f short of 20 us |
 
 Set `test_en` low once the codes are set. When no Iadj code reaches a tau_f of 20 us, the trim
 keeps the code of the longest tau_f and counts the search as failed, so a failed search marks the

@@ -288,7 +288,7 @@ read through the pin runs about 1.4 % shorter than on `csa_out` itself (19.76 ag
 code 11 for -1 nA), so the trim there picks code 9 for -1 nA where it picked 11, on the safe side
 of 20 us.
 
-## Open: headroom at 0.1 nA in the FCS states
+## Headroom at 0.1 nA in the FCS states
 The headroom row read -20.4, -28.7 and -71.2 mV at tt, ss_cold and ff_hot (`signoff sim
 signoff/adapulse.toml oppoints --corner tt,ss_cold,ff_hot`, working tree of branch infra, with the
 test path). At 1 nA every state held at least 27.8 mV (XMPA9 at ff_hot, boosted) and the stacked
@@ -310,8 +310,15 @@ against a window of about 0.56 to 1.10 V in which XMN2C and XMC2 keep 30 mV. Att
 Analysis: at ss_cold XMC1 keeps 69 mV and XMS2 55 to 80 mV, so moving the cascode gates can lend
 each output cascode at most about 40 mV, against the 45 mV that XMC2 and the 66 mV that XMN2C
 need. The spread itself has to shrink: a smaller boosted drop on the push half, or a level that
-depends less on the leakage. Best figure: attempt 1, 60.91 / -36.39 / 41.79 mV at tt / ss_cold /
-ff_hot, which the sources hold. The row stays in `signoff/pending`.
+depends less on the leakage.
+3. The push half's boosted I0 (entry "The push half's baseline crept after boost in mismatch
+   samples" below) lifts the boosted push level, which cleared XMN2C: the row read 62.33 mV at
+   tt and 42.7 mV at ff_hot, and -15.21 mV at ss_cold, now only XMC2 at +0.1 nA unboosted, with the
+   pull level at 1 nA trimmed to half the supply (0.817 V at code 0) and 1.151 V at 0.1 nA.
+Fix: the trim sets the pull half's level 40 mV under half the supply, which the pulses, rising
+from the level, leave room for. `signoff sim signoff/adapulse.toml oppoints` at tt, ss_cold and
+ff_hot on copies of the working tree then read 62.33, 63.34 and 42.7 mV (pull codes 11, 2 and
+15). The README's results give the figures of the clean-clone CI run.
 
 ## The push half's boost collapsed at small leakage
 With comdir high and boost on, the follower XMFP needs a larger VGS at its 1.1 uA boosted bias
@@ -369,3 +376,40 @@ Further room, not tried: larger filter capacitors on the CSA bias lines and on `
 longer R1, which its parasitic capacitance limits. The README's results give the figures of the
 clean-clone CI run.
 
+## The push half's baseline crept after boost in mismatch samples
+After the FCS margin repair (commit 5e66e1f) `signoff sim signoff/adapulse.toml wakeup` at tt,
+ss_cold and ff_hot (copies of that commit's tree) read largest excursions of `out` after `ready` of
+8.81 mV (tt sample 8), 10.06 mV (ss_cold sample 8) and 8.68 mV (ff_hot sample 8), and at ss_cold
+sample 8 the baseline settled 43.4 us after release, over the 40 us limit; the nominal runs held
+1.9 to 4.1 mV. All the misses were on the push half at -1 nA. The follower bias and XCFFP of that
+commit were not the cause: in copies of the tt sample 8 deck with either or both at their old
+values the largest deviation of `out` after `ready` from the trace's end stayed at 5.27 to
+5.46 mV.
+Copies of the decks with `csa_out` saved showed the CSA output at the end of boost 187 to 346 mV
+under its awake level at every corner (tt -254, ss_cold -346, ff_hot -187 mV), brought back after
+boost by the unboosted reset over tens of microseconds. The copy on `cr` hides that only as well as
+M2P matches ten M1P units, so `out` carried 4 to 8 % of the CSA output's offset as a slow tail in
+the mismatch samples. The boosted reset holds M1P at the leakage plus I0, so with 90 % of Rs shorted
+the push level sits about 0.9 B (I_leak + I0) Rs lower, and nine times Iadj made up for that only
+where the trim takes a high code (code 8 at ff_hot, 3 at tt, 0 at ss_cold). From V* at hold
+release the CSA output can also rise no faster than the leakage plus I0 charge Cf.
+Attempts, each in copies of the decks of those runs (-1 nA nominal and sample 8 at each corner,
+and zero leakage at ff_hot from the wakeup_low bench):
+1. A fixed boost current into `yp` from the `vpc` line, 0.5 to 1.5 uA, as on the pull half: the
+   CSA output at the end of boost rose by only 30 to 80 mV, because the loop holds M1P's current
+   and M4P's follows it.
+2. I0 raised during boost by a switched copy of the `vpc` line into the I0 diode, 16 to 64 um of
+   it: 64 um (9.8 nA of I0 at tt) left 0.7 mV at tt, but 4.7 mV at zero leakage and ff_hot, where
+   the boosted level overshot by 0.3 V, and 48 um still 5.86 mV in ss_cold sample 8. I0 grows
+   about twice as much at ff_hot as at ss_cold, while the nine times Iadj adds most at ff_hot, so
+   no one size served both corners. A minimum switch leaked 19 nA into the diode at ff_hot when
+   off; stacked switches of l = 1 um removed that.
+3. BOOST at 8 and 10 us in place of 5 us, SETTLE shortened to keep `ready` at 22.74 us: ss_cold
+   sample 8 read 6.18 and 6.25 mV, since the boosted level there is itself about 0.2 V low. An I0
+   diode built of 150 I0 units, which would make the boosted I0 track the unit, left the 13 pF
+   line so slow that I0 stayed near zero through boost.
+Fix: the second with the push half's Iadj unscaled during boost, so that the boosted level no
+longer gains most at ff_hot, and 80 um of boosted I0 source. In the copies: 3.72 mV in ss_cold
+sample 8 (64 um: 4.75 mV, 0.75 mV nominal), and with 64 um 2.80 mV in ff_hot sample 8, 1.84 mV
+in tt sample 8 and 0.94 mV at zero leakage and ff_hot. The figures of the whole benches are in the
+README's results.
