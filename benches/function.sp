@@ -1,7 +1,7 @@
 function: charge gain of the whole channel after wake-up
 .include benches/harness.spice
 .include benches/sequencer.spice
-.param charge=10000 inject=40u tau=3 iadj=8
+.param charge=10000 inject=60u tau=3 iadj=8
 .csparam charge={charge} inject={inject} half={vdd/2}
 
 * Supply, clock, reset and power-down request
@@ -12,14 +12,15 @@ Vrst rst_a 0 pwl(0 {vdd} 1n {vdd} 2n 0 200n 0 202n {vdd})
 Vpd pd_a 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 
 * Channel at +1 nA on the pull half
-* The charge enters 15 us after ready, once the baseline lies within 1 mV of its awake level.
+* The charge enters 35 us after ready, once the baseline lies within 1 mV of its awake level. At
+* 15 us after ready the pull half at ss_cold still lay 1.15 mV above it, on a tail of about 30 us.
 Xlogic clk_a rst_a pd_a en hold fast boost ready wakeup_logic
 Xbench vdd en hold fast boost in out harness ileak=1n comdir=0 iadj={iadj} tau={tau} step={charge*1.602176634e-19/100f} tstart={inject}
 .ic v(xbench.xdetector.shot)={vawake}
 
 .control
 save in out ready
-tran 5n 48u
+tran 5n 68u
 meas tran ready_s when v(ready)=$&half rise=1
 let draw = @m.xbench.xchannel.xbias.xmdiode.msky130_fd_pr__nfet_01v8[delvto]
 echo "mismatch draw: $&draw"

@@ -413,3 +413,13 @@ longer gains most at ff_hot, and 80 um of boosted I0 source. In the copies: 3.72
 sample 8 (64 um: 4.75 mV, 0.75 mV nominal), and with 64 um 2.80 mV in ff_hot sample 8, 1.84 mV
 in tt sample 8 and 0.94 mV at zero leakage and ff_hot. The figures of the whole benches are in the
 README's results.
+
+## The function bench's level check failed at ss_cold
+The clean-clone CI run of commit 6b95668 failed function_level at ss_cold: `out` lay 1.149 mV above
+its awake level when the charge entered at 40 us, 15 us after `ready`, against the row's 1 mV. The
+pull half is trimmed lower since the headroom repair (code 2 in place of 0 at ss_cold), and the
+function bench's trace, which starts from the awake operating point and not from a long sleep,
+carried a tail of +4.1 mV at 16 us falling with about 28 us to +1.18 mV at 40 us. The wakeup
+bench's own +1 nA trace at ss_cold lay within 0.55 mV after `ready` in the same run.
+Fix: the charge enters at 60 us, 35 us after `ready`, and the trace runs to 68 us.
+
