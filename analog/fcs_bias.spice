@@ -100,9 +100,9 @@ XMVN vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=
 XI0D i0_core i0_core vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ 100 nA diode; I0 near 0.6 nA keeps the push mirror fast at zero leakage
 XCLI0 i0_core cd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp
 * Boosted I0 on the push half
-* Raise I0 during boost in push mode (6.7, 9.8 and 14 nA at ss_cold, tt and ff_hot with 64 um). The boosted reset loop holds the M1P
-* current at the leakage plus I0, and with I0 alone the push half's boosted level sat 0.12 to 0.35 V
-* under its unboosted one, which the slow unboosted reset then brought back after boost while any
+* Raise I0 during boost in push mode (6.7, 9.8 and 14 nA at ss_cold, tt and ff_hot with 64 um of
+* source). The boosted reset loop holds the M1P current at the leakage plus I0, and with I0 alone
+* the push half's boosted level sat 0.19 to 0.35 V at 1 nA under its unboosted one, which the slow unboosted reset then brought back after boost while any
 * copy mismatch put a tail of up to 10 mV on `out` past ready. The extra I0 also lets the CSA output
 * rise faster than the leakage alone allows from V* after hold release. The stacked long switches
 * keep the source off when awake: a minimum switch leaked 19 nA into the diode at ff_hot.
