@@ -102,8 +102,9 @@ XCLI0 i0_core cd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * Boosted I0 on the push half
 * Raise I0 during boost in push mode (6.7, 9.8 and 14 nA at ss_cold, tt and ff_hot with 64 um of
 * source). The boosted reset loop holds the M1P current at the leakage plus I0, and with I0 alone
-* the push half's boosted level sat 0.19 to 0.35 V at 1 nA under its unboosted one, which the slow unboosted reset then brought back after boost while any
-* copy mismatch put a tail of up to 10 mV on `out` past ready. The extra I0 also lets the CSA output
+* the push half's boosted level sat 0.19 to 0.35 V at 1 nA under its unboosted one, which the slow
+* unboosted reset then brought back after boost while any copy mismatch put a tail of up to 10 mV
+* on `out` past ready. The extra I0 also lets the CSA output
 * rise faster than the leakage alone allows from V* after hold release. The stacked long switches
 * keep the source off when awake: a minimum switch leaked 19 nA into the diode at ff_hot.
 XSI0B i0_core bst_b qi0 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ boost switch, long for a low off current
