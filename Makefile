@@ -25,18 +25,21 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/sequencer.sv
 
-# Draw the core
-layout: build/layout/core.gds
+# Draw the blocks
+BLOCKS := core
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/core.gds: layout/core.py
-	$(LAYOUT_PYTHON) layout/core.py $@
+build/layout/%.gds: layout/%.py layout/draw.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
-# Extract the core and merge its fingers for simulation
-extract: build/extracted/core_fingers.spice
+# Extract the blocks and merge their fingers for simulation
+extract: $(BLOCKS:%=build/extracted/%_fingers.spice)
 
-build/extracted/core_fingers.spice: build/layout/core.gds layout/fingers.py analog/core.spice analog/csa.spice analog/fcs.spice
-	signoff extract -D core_extracted= signoff/core.toml core
-	$(PYTHON) layout/fingers.py analog/core.spice build/extracted/core.spice $@
+build/extracted/%_fingers.spice: build/layout/%.gds layout/fingers.py analog/%.spice
+	signoff extract -D $*_extracted= signoff/$*.toml $*
+	$(PYTHON) layout/fingers.py analog/$*.spice build/extracted/$*.spice $@
+
+build/extracted/core_fingers.spice: analog/csa.spice analog/fcs.spice
 
 # Draw the picture of the core
 plot: layout

@@ -1,9 +1,7 @@
 # adapulse core layout
-import math
-import os
 import sys
 
-import klayout.db as db
+from draw import SD, Drawing, row_width, strip_centre
 
 # Device table
 # Sizes follow analog/csa.spice and analog/fcs.spice. w is the total width, rows splits the fingers
@@ -114,8 +112,6 @@ OWN_WELLS_TOP = [("XMC1P", "p1")]
 # unit's drain strip to the rows drawn right above and below it, at the strip's own x.
 LOCAL = {"d1": "pair_n", "p1": "pair_p"}
 ALIGNED = {"XMC1F": "d1", "XJN1": "d1", "XJN2": "d1", "XMC1P": "p1", "XJP1": "p1", "XJP2": "p1"}
-spine_x = {}
-pins = {net: [] for net in LOCAL}
 
 PORTS = ("vdd vss in csa_out cr hold_p hold_b hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f "
          "x y xp yp vnc vpc i0_core cd_p bst_p bst_b hd_p hd_b test_en test_out").split()
@@ -127,231 +123,13 @@ TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
 # below stand against the east side of their group, which keeps their in taps short.
 EAST = {"in"}
 EAST_ROWS = {"XMIN", "XHDN", "XHDP", "XHCN", "XHCP", "array_i0"}
-TRACK_SPACE = 0.9
 SHIELDED = ["csa_out", "cr", "x", "xp", "y", "yp", "a", "b", "n2", "p2", "s4", "s4p",
             "rm", "rmp", "rt", "rbp", "hc"]
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "psdm": (94, 20), "nsdm": (93, 44),
-    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
-    "met2_label": (69, 5), "met2_pin": (69, 16),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def grid(value):
-    return int(round(value * 200.0)) * 5
-
-
-def rect(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.Box(grid(min(x0, x1)), grid(min(y0, y1)),
-                                           grid(max(x0, x1)), grid(max(y0, y1))))
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def mcon(x, y):
-    square("mcon", x, y, 0.17)
-    rect("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-    rect("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via1(x, y):
-    square("via1", x, y, 0.15)
-    square("met1", x, y, 0.32)
-    square("met2", x, y, 0.32)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.2)
-    square("met2", x, y, 0.37)
-    square("met3", x, y, 0.4)
-
-
-def via3(x, y):
-    square("via3", x, y, 0.2)
-    square("met3", x, y, 0.4)
-    square("met4", x, y, 0.4)
-
-
-def steps(start, stop, pitch, size):
-    # Centres of contacts of one size spread evenly over [start, stop]
-    count = max(1, int((stop - start - size) / pitch) + 1)
-    span = (count - 1) * pitch
-    first = (start + stop) / 2 - span / 2
-    return [first + i * pitch for i in range(count)]
-
-
-# Connections to the tracks, drawn once the tracks are placed
-lines = []
-
-
-def line(net, y, x_end, layer="met1", width=0.4):
-    lines.append((net, y, x_end, layer, width))
-
-
-# Multi-finger MOS row
-SD = 0.30
-SD_END = 0.40
-BAR_GAP = 0.25
-BAR = 0.33
-
-
-def row_height(wf, levels):
-    return 0.85 + 0.6 * (levels - 1), wf + 1.23
-
-
-def strips_of(x0, islands, l, sd=SD, shield_to=None):
-    """Source and drain strips (x0, x1, net), gates (x, net, left strip) and islands (x0, x1) of a row."""
-    strips = []
-    gates = []
-    spans = []
-    x = x0
-    for strip_nets, gate_nets in islands:
-        left = x
-        for i, net in enumerate(strip_nets):
-            width = SD_END if i in (0, len(strip_nets) - 1) and shield_to is None else sd
-            strips.append((x, x + width, net))
-            x += width
-            if i < len(gate_nets):
-                gates.append((x, gate_nets[i], strips[-1]))
-                x += l
-        spans.append((left, x))
-        x += 0.9
-    return strips, gates, spans
-
-
-def strip_centre(islands, l, net, x0=0.0):
-    strip = next(s for s in strips_of(x0, islands, l)[0] if s[2] == net)
-    return (strip[0] + strip[1]) / 2
-
-
-def mos_row(x0, y0, kind, wf, l, islands, gate, sd=SD, shield_to=None):
-    """Islands of fingers of one width and length, each island a list of strip nets and gate nets.
-    Gates on the row's gate join a poly bar above; the others are dummies, tied below to the
-    outer strip of their own net. Returns the right edge."""
-    implant = "psdm" if kind == "p" else "nsdm"
-    strips, gates, spans = strips_of(x0, islands, l, sd, shield_to)
-    for left, x in spans:
-        rect("diff", left, y0, x, y0 + wf)
-        rect(implant, left - 0.125, y0 - 0.125, x + 0.125, y0 + wf + 0.125)
-    right = spans[-1][1]
-
-    # nets of the straps: source on top, the rest below in levels
-    top_net = islands[0][0][0]
-    bottom_nets = []
-    for _, _, net in strips:
-        if net != top_net and net not in bottom_nets:
-            bottom_nets.append(net)
-    # The lone drain of a matched row takes the strap next to the row, where its strip needs no
-    # jumper, and a strap of the source net shields it from the copy's (M1 beside M2).
-    bottom_nets.sort(key=lambda n: sum(1 for s in strips if s[2] == n))
-    if len(bottom_nets) > 1:
-        bottom_nets.insert(1, top_net)
-    bar_y0 = y0 + wf + BAR_GAP
-    bar_y1 = bar_y0 + BAR
-    top_y0 = bar_y1 + 0.25
-    top_y1 = top_y0 + 0.4
-
-    # strips: contacts, li and first metal
-    ys = steps(y0 + 0.06, y0 + wf - 0.06, 0.34, 0.17) if wf >= 0.29 else [y0 + wf / 2]
-    for sx0, sx1, net in strips:
-        cx = (sx0 + sx1) / 2
-        for cy in ys:
-            square("licon", cx, cy, 0.17)
-        rect("li", cx - 0.085, ys[0] - 0.165, cx + 0.085, ys[-1] + 0.165)
-        mcys = steps(ys[0] - 0.085, ys[-1] + 0.085, 0.36, 0.17)
-        for cy in mcys:
-            square("mcon", cx, cy, 0.17)
-        low, high = mcys[0] - 0.145, mcys[-1] + 0.145
-        if net in LOCAL:
-            pins[net].append((low + high) / 2)
-        elif net == top_net:
-            high = top_y1
-        else:
-            level = bottom_nets.index(net)
-            if level == 0:
-                low = y0 - 0.85
-            else:
-                strap = y0 - 0.65 - 0.6 * level
-                via1(cx, mcys[0])
-                rect("met2", cx - 0.16, strap, cx + 0.16, mcys[0])
-                via1(cx, strap)
-        rect("met1", cx - 0.145, low, cx + 0.145, high)
-
-    # straps
-    def strap(net, y_low, y_high):
-        first = min(s[0] for s in strips if s[2] == net) + 0.05
-        last = max(s[1] for s in strips if s[2] == net) - 0.05
-        if net in EAST:
-            rect("met1", first, y_low, last, y_high)
-            line(net, (y_low + y_high) / 2, last - 0.1)
-        else:
-            rect("met1", x0, y_low, last, y_high)
-            line(net, (y_low + y_high) / 2, x0 + 0.1)
-
-    if top_net not in LOCAL:
-        strap(top_net, top_y0, top_y1)
-    for level, net in enumerate(bottom_nets):
-        y_strap = y0 - 0.65 - 0.6 * level
-        if net not in LOCAL:
-            strap(net, y_strap - 0.2, y_strap + 0.2)
-
-    # gates: poly fingers, bar above for the row gate, pads below for dummies
-    main = [g for g in gates if g[1] == gate]
-    for gx, net, left_strip in gates:
-        if net == gate:
-            rect("poly", gx, y0 - 0.13, gx + l, bar_y0)
-        else:
-            rect("poly", gx, y0 - 0.58, gx + l, y0 + wf + 0.13)
-            pad = max(l, 0.27)
-            cx = gx + l / 2
-            rect("poly", cx - pad / 2, y0 - 0.58, cx + pad / 2, y0 - 0.25)
-            square("licon", cx, y0 - 0.415, 0.17)
-            rect("npc", cx - 0.185, y0 - 0.6, cx + 0.185, y0 - 0.23)
-            owner = left_strip if left_strip[2] == net else next(
-                s for s in strips if s[0] >= gx + l - 0.001)
-            ox = (owner[0] + owner[1]) / 2
-            rect("li", min(ox, cx) - 0.085, y0 - 0.58, max(ox, cx) + 0.085, y0 - 0.25)
-            rect("li", ox - 0.085, y0 - 0.58, ox + 0.085, y0 + 0.2)
-    if main:
-        centres = []
-        for gx, _, _ in main:
-            centres += steps(gx, gx + l, 0.34, 0.27) if l >= 0.6 else [gx + l / 2]
-        bx0 = min(main[0][0], centres[0] - 0.135)
-        bx1 = max(main[-1][0] + l, centres[-1] + 0.135)
-        rect("poly", bx0, bar_y0, bx1, bar_y1)
-        for cx in centres:
-            square("licon", cx, (bar_y0 + bar_y1) / 2, 0.17)
-        rect("npc", bx0 - 0.1, bar_y0 - 0.02, bx1 + 0.1, bar_y1 + 0.02)
-        bar_y = (bar_y0 + bar_y1) / 2
-        if gate in EAST:
-            rect("li", centres[0] - 0.085, bar_y0, right + 1.0, bar_y1)
-            mcon(right + 0.9, bar_y)
-            line(gate, bar_y, right + 0.8)
-        else:
-            rect("li", x0 - 1.0, bar_y0, centres[-1] + 0.085, bar_y1)
-            mcon(x0 - 0.9, bar_y)
-            line(gate, bar_y, x0 - 0.8)
-
-    # Shield each finger from its neighbours with a grounded column over the gate, tied to the tap strip
-    # below. Without it the in and csa_out fingers of the hold switch add about 1.7 fF to Cf each.
-    if shield_to is not None:
-        for gx, _, _ in main:
-            cx = gx + l / 2
-            rect("li", cx - 0.085, shield_to - 0.4, cx + 0.085, y0 + wf + 0.08)
-            rect("met1", cx - 0.145, y0 - 0.31, cx + 0.145, y0 + wf + 0.69)
-            for cy in steps(y0 - 0.2, y0 + wf - 0.1, 0.5, 0.17):
-                square("mcon", cx, cy, 0.17)
-    return right
+d = Drawing("core")
+d.local = set(LOCAL)
+d.east = EAST
+spine_x = {}
 
 
 def device_rows(name):
@@ -379,139 +157,18 @@ def device_rows(name):
     return result
 
 
-def tap_strip(x0, x1, y0, kind):
-    implant = "nsdm" if kind == "p" else "psdm"
-    rect("tap", x0, y0, x1, y0 + 0.5)
-    rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + 0.625)
-    rect("li", x0, y0 + 0.085, x1, y0 + 0.415)
-    rect("met1", x0, y0 + 0.085, x1, y0 + 0.415)
-    # Keep the strip's contacts clear of the ring's columns, which carry their own.
-    for cx in steps(x0 + 0.7, x1 - 0.7, 0.5, 0.17):
-        square("licon", cx, y0 + 0.25, 0.17)
-        square("mcon", cx, y0 + 0.25, 0.17)
-
-
-def tap_column(x0, y0, y1, kind):
-    implant = "nsdm" if kind == "p" else "psdm"
-    rect("tap", x0, y0, x0 + 0.5, y1)
-    rect(implant, x0 - 0.125, y0 - 0.125, x0 + 0.625, y1 + 0.125)
-    rect("li", x0 + 0.085, y0, x0 + 0.415, y1)
-    for cy in steps(y0, y1, 0.5, 0.17):
-        square("licon", x0 + 0.25, cy, 0.17)
-
-
-def row_width(islands, l, sd, end=SD_END):
-    total = 0.0
-    for strip_nets, gate_nets in islands:
-        total += 2 * end + (len(strip_nets) - 2) * sd + len(gate_nets) * l + 0.9
-    return total - 0.9
-
-
 def group(names, kind, tie, x0, y0):
-    """Rows stacked with tap strips between them inside a tap ring. Returns the top edge."""
-    rows = [(name, r) for name in names for r in device_rows(name)]
-    print(f"group {tie}: {len(rows)} rows")
-    width = max(row_width(r[3], r[2], r[5], r[5] if name in SHIELD_ROWS else SD_END) for name, r in rows)
-    y = y0 + 0.5 + 0.3
-    placed = []
-    extent = []
-    for index_row, (name, (rkind, wf, l, islands, gate, sd)) in enumerate(rows):
-        nets = {n for strip_nets, _ in islands for n in strip_nets}
-        drains = len(nets) - 1
-        levels = max(1, drains + (1 if drains > 1 else 0))
-        below, above = row_height(wf, levels)
-        y += below
-        shield_to, end = (y - below - 0.3, sd) if name in SHIELD_ROWS else (None, SD_END)
-        x_row = x0 + width - row_width(islands, l, sd, end) if name in EAST_ROWS else x0
+    """Rows of the table devices stacked inside a tap ring. Returns the top edge."""
+    rows = [(name, *r) for name in names for r in device_rows(name)]
+
+    def place(name, islands, l, sd, end, width):
         if name in ALIGNED:
-            x_row = spine_x[ALIGNED[name]] - strip_centre(islands, l, ALIGNED[name])
-        extent.append((x_row, x_row + row_width(islands, l, sd, end)))
-        mos_row(x_row, y, rkind, wf, l, islands, gate, sd, shield_to)
-        y += above + 0.3
-        placed.append(y)
-        if index_row < len(rows) - 1:
-            y += 0.5 + 0.3
-    ring_x0 = min(low for low, _ in extent) - 2.0
-    ring_x1 = max(high for _, high in extent) + 2.5
-    for ys in placed[:-1]:
-        tap_strip(ring_x0, ring_x1, ys, kind)
-    tap_strip(ring_x0, ring_x1, y0, kind)
-    tap_strip(ring_x0, ring_x1, y, kind)
-    tap_column(ring_x0, y0, y + 0.5, kind)
-    tap_column(ring_x1 - 0.5, y0, y + 0.5, kind)
-    if tie in LOCAL:
-        pins[tie].append(y0 + 0.25)
-    else:
-        line(tie, y0 + 0.25, ring_x0 + 0.3)
-    if kind == "p":
-        rect("nwell", ring_x0 - 0.2, y0 - 0.2, ring_x1 + 0.2, y + 0.7)
-    return y + 0.5
+            return spine_x[ALIGNED[name]] - strip_centre(islands, l, ALIGNED[name])
+        if name in EAST_ROWS:
+            return x0 + width - row_width(islands, l, sd, end)
+        return x0
 
-
-# Poly resistors of res_high_po
-def resistor(x0, y0, w, l, net_a, net_b):
-    """Straight bar for short or wide bodies, else a meander of horizontal segments
-    with both heads on the left. Returns (right edge, top edge)."""
-    head = 2.08
-    count = 1 if (l <= RES_SEGMENT or w > 1) else 2 * math.ceil(l / RES_SEGMENT / 2)
-    gap = 0.5
-    pitch = w + gap
-    # Magic counts each bend as one pitch of length: take the bends off the segments.
-    segment = (l - (count - 1) * pitch) / count if count > 1 else l
-    xb0 = x0 + head
-    xb1 = xb0 + segment
-    for i in range(count):
-        yy = y0 + i * pitch
-        rect("poly", xb0, yy, xb1, yy + w)
-        rect("polyres", xb0, yy, xb1, yy + w)
-        if i < count - 1:
-            bx = xb1 if i % 2 == 0 else xb0 - w
-            rect("poly", bx, yy, bx + w, yy + pitch + w)
-            rect("polyres", bx, yy, bx + w, yy + pitch + w)
-    top_y = y0 + (count - 1) * pitch + w
-
-    def terminal(hx0, hx1, ty, net, route_up):
-        rect("poly", hx0, ty, hx1, ty + w)
-        lx0, lx1 = (hx0 + 0.08, hx1) if hx1 <= xb0 + 0.001 else (hx0, hx1 - 0.08)
-        ys = steps(ty + 0.08, ty + w - 0.08, 0.36, 0.19)
-        for cy in ys:
-            rect("licon", lx0, cy - 0.095, lx0 + 2.0, cy + 0.095)
-        rect("li", lx0 - 0.08, ty + 0.08 - 0.0, lx0 + 2.08, ty + w - 0.08)
-        mys = steps(ty + 0.08, ty + w - 0.08, 0.36, 0.17)
-        for cx in steps(lx0, lx0 + 2.0, 0.36, 0.17):
-            for cy in mys:
-                square("mcon", cx, cy, 0.17)
-        rect("met1", lx0 - 0.05, min(mys) - 0.145, lx0 + 2.05, max(mys) + 0.145)
-        cy = ty + w / 2
-        if route_up is None:
-            line(net, cy, lx0 + 1.0)
-        else:
-            rect("met1", lx0 + 0.8, cy, lx0 + 1.2, route_up)
-            line(net, route_up, lx0 + 1.2)
-
-    terminal(x0, xb0, y0, net_a, None)
-    if count == 1:
-        terminal(xb1, xb1 + head, y0, net_b, y0 + w + 1.0)
-        top_y = y0 + w + 1.2
-    else:
-        terminal(x0, xb0, y0 + (count - 1) * pitch, net_b, None)
-    x_right = max(xb1 + w, xb1 + (head if count == 1 else 0))
-    for layer, grow in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.1)):
-        rect(layer, x0 - grow, y0 - grow, x_right + grow, y0 + (count - 1) * pitch + w + grow)
-    return x_right, top_y
-
-
-# MIM units on third metal
-def mim(x, y, size):
-    # Contact each top plate through a small pad in its middle, the same on every unit, so that
-    # the fringe from fourth metal to the bottom plate stays small and alike on Cf and C2.
-    rect("met3", x - 0.14, y - 0.14, x + size + 0.14, y + size + 0.14)
-    rect("capm", x, y, x + size, y + size)
-    cx, cy = x + size / 2, y + size / 2
-    rect("met4", cx - 0.8, cy - 0.8, cx + 0.8, cy + 0.8)
-    for dx in (-0.45, 0.0, 0.45):
-        for dy in (-0.45, 0.0, 0.45):
-            square("via3", cx + dx, cy + dy, 0.2)
+    return d.group(rows, kind, tie, x0, y0, place, SHIELD_ROWS)
 
 
 def mim_array(x0, y0):
@@ -534,56 +191,44 @@ def mim_array(x0, y0):
     uy = lambda r: y0 + r * pitch
     half = MIM_UNIT / 2
     for (r, c), role in roles.items():
-        mim(ux(c), uy(r), MIM_UNIT)
+        d.mim(ux(c), uy(r), MIM_UNIT)
         if role == "dummy":
             cx = ux(c) + half
-            rect("met4", cx - 0.3, uy(r) - 0.8, cx + 0.3, uy(r) + half)
-            via3(cx, uy(r) - 0.8)
+            d.rect("met4", cx - 0.3, uy(r) - 0.8, cx + 0.3, uy(r) + half)
+            d.via3(cx, uy(r) - 0.8)
 
     # bottom plates on csa_out: one strip a column, joined along the bottom
     for c in range(cols):
-        rect("met3", ux(c) - 0.14, uy(0) - 1.4, ux(c) + MIM_UNIT + 0.14, uy(rows - 1) + MIM_UNIT + 0.14)
-    rect("met3", ux(0) - 0.14, uy(0) - 1.4, ux(cols - 1) + MIM_UNIT + 0.14, uy(0) + MIM_UNIT + 0.14)
-    rect("met3", ux(0) - 6.0, uy(0) - 1.4, ux(0), uy(0) - 0.6)
-    line("csa_out", uy(0) - 1.0, ux(0) - 5.0, "met3", 0.8)
+        d.rect("met3", ux(c) - 0.14, uy(0) - 1.4, ux(c) + MIM_UNIT + 0.14, uy(rows - 1) + MIM_UNIT + 0.14)
+    d.rect("met3", ux(0) - 0.14, uy(0) - 1.4, ux(cols - 1) + MIM_UNIT + 0.14, uy(0) + MIM_UNIT + 0.14)
+    d.rect("met3", ux(0) - 6.0, uy(0) - 1.4, ux(0), uy(0) - 0.6)
+    d.line("csa_out", uy(0) - 1.0, ux(0) - 5.0, "met3", 0.8)
 
     # top plates of C2 on cr
     for r, c0, c1 in [(1, 2, 4), (2, 1, 2), (2, 4, 5), (3, 2, 3)]:
         cy = uy(r) + half
-        rect("met4", ux(c0) + half, cy - 0.3, ux(c1) + half, cy + 0.3)
+        d.rect("met4", ux(c0) + half, cy - 0.3, ux(c1) + half, cy + 0.3)
     for c, r0, r1 in [(2, 1, 3), (4, 1, 3)]:
         cx = ux(c) + half
-        rect("met4", cx - 0.3, uy(r0) + half, cx + 0.3, uy(r1) + half)
+        d.rect("met4", cx - 0.3, uy(r0) + half, cx + 0.3, uy(r1) + half)
     gap_x = ux(2) - 0.8
-    rect("met4", gap_x - 0.25, uy(1) + half - 0.3, ux(2) + half, uy(1) + half + 0.3)
-    rect("met4", gap_x - 0.25, uy(0) - 3.0, gap_x + 0.25, uy(1) + half + 0.3)
-    rect("met4", ux(0) - 3.5, uy(0) - 3.0, gap_x + 0.25, uy(0) - 2.5)
-    via3(ux(0) - 3.2, uy(0) - 2.75)
-    line("cr", uy(0) - 2.75, ux(0) - 3.0, "met3", 0.4)
+    d.rect("met4", gap_x - 0.25, uy(1) + half - 0.3, ux(2) + half, uy(1) + half + 0.3)
+    d.rect("met4", gap_x - 0.25, uy(0) - 3.0, gap_x + 0.25, uy(1) + half + 0.3)
+    d.rect("met4", ux(0) - 3.5, uy(0) - 3.0, gap_x + 0.25, uy(0) - 2.5)
+    d.via3(ux(0) - 3.2, uy(0) - 2.75)
+    d.line("cr", uy(0) - 2.75, ux(0) - 3.0, "met3", 0.4)
 
     # top plate of Cf on in, out through the middle of the wide gap beside it
     gap_x = ux(4) - MIM_IN_GAP / 2
     cy = uy(2) + half
-    rect("met4", ux(3) + half, cy - 0.15, gap_x + 0.15, cy + 0.15)
+    d.rect("met4", ux(3) + half, cy - 0.15, gap_x + 0.15, cy + 0.15)
     top_y = uy(rows - 1) + MIM_UNIT + 2.5
     east = ux(cols - 1) + MIM_UNIT + 2.0
-    rect("met4", gap_x - 0.15, cy - 0.15, gap_x + 0.15, top_y + 0.15)
-    rect("met4", gap_x - 0.15, top_y - 0.15, east + 0.3, top_y + 0.15)
-    via3(east, top_y)
-    line("in", top_y, east - 0.2, "met3", 0.4)
+    d.rect("met4", gap_x - 0.15, cy - 0.15, gap_x + 0.15, top_y + 0.15)
+    d.rect("met4", gap_x - 0.15, top_y - 0.15, east + 0.3, top_y + 0.15)
+    d.via3(east, top_y)
+    d.line("in", top_y, east - 0.2, "met3", 0.4)
     return ux(cols - 1) + MIM_UNIT, top_y + 1.0
-
-
-def mim_single(x0, y0, size, top_net, bottom_net):
-    mim(x0, y0, size)
-    rect("met3", x0 - 3.0, y0 - 0.14, x0, y0 + 1.0)
-    line(bottom_net, y0 + 0.4, x0 - 2.5, "met3", 0.8)
-    top_y = y0 + size + 1.8
-    rect("met4", x0 + size / 2 - 0.5, y0 + size / 2, x0 + size / 2 + 0.5, top_y + 0.25)
-    rect("met4", x0 - 3.5, top_y - 0.25, x0 + size / 2 + 0.5, top_y + 0.25)
-    via3(x0 - 3.2, top_y)
-    line(top_net, top_y, x0 - 3.0, "met3", 0.4)
-    return top_y + 1.0
 
 
 # Floorplan: tracks on the left, one column of blocks beside them
@@ -607,12 +252,7 @@ for net in nets:
         order.append(net)
 order.append("vdd")
 
-track_x = {}
-x = 0.0
-for net in reversed(order):
-    width = TRACK_WIDE.get(net, 0.32)
-    track_x[net] = x + width / 2
-    x += width + TRACK_SPACE
+track_x, x = d.track_positions(order, TRACK_WIDE)
 X0 = x + 3.0
 for net, matched in LOCAL.items():
     kind, wf, l, islands, gate, sd = device_rows(matched)[0]
@@ -624,14 +264,14 @@ y = 2.0
 ring_y0 = y
 y += 2.0
 for name, w, l, net_a, net_b in RES:
-    _, top_y = resistor(X0 + 1.0, y, w, l, net_a, net_b)
+    _, top_y = d.resistor(X0 + 1.0, y, w, l, net_a, net_b, RES_SEGMENT)
     y = top_y + 2.0
 res_right = max(X0 + 2.0 + 2 * 2.08 + min(l, RES_SEGMENT) + 6 for _, _, l, _, _ in RES)
-tap_strip(X0 - 2.0, res_right, ring_y0, "n")
-tap_strip(X0 - 2.0, res_right, y, "n")
-tap_column(X0 - 2.0, ring_y0, y + 0.5, "n")
-tap_column(res_right - 0.5, ring_y0, y + 0.5, "n")
-line("vss", ring_y0 + 0.25, X0 - 1.7)
+d.tap_strip(X0 - 2.0, res_right, ring_y0, "n")
+d.tap_strip(X0 - 2.0, res_right, y, "n")
+d.tap_column(X0 - 2.0, ring_y0, y + 0.5, "n")
+d.tap_column(res_right - 0.5, ring_y0, y + 0.5, "n")
+d.line("vss", ring_y0 + 0.25, X0 - 1.7)
 print(f"resistor section up to y = {y:.1f} um")
 
 # NMOS group and the two PMOS in wells of their own
@@ -642,7 +282,7 @@ for name, tie in OWN_WELLS:
 # MIM section
 right, y = mim_array(X0 + 6.0, y + 6.0)
 for name, size, top_net, bottom_net in MIM_FF:
-    y = mim_single(X0 + 6.0, y + 2.0, size, top_net, bottom_net)
+    y = d.mim_single(X0 + 6.0, y + 2.0, size, top_net, bottom_net)
 print(f"MIM section up to y = {y:.1f} um")
 
 # PMOS group, with XMC1P's well below it
@@ -653,58 +293,30 @@ print(f"transistor groups up to y = {y:.1f} um")
 
 # Spines of the local nets
 for net in LOCAL:
-    ys = sorted(pins[net])
-    rect("met2", spine_x[net] - 0.16, ys[0] - 0.16, spine_x[net] + 0.16, ys[-1] + 0.16)
+    ys = sorted(d.pins[net])
+    d.rect("met2", spine_x[net] - 0.16, ys[0] - 0.16, spine_x[net] + 0.16, ys[-1] + 0.16)
     for py in ys:
-        via1(spine_x[net], py)
+        d.via1(spine_x[net], py)
     print(f"spine {net}: x = {spine_x[net]:.2f} um, {len(ys)} pins from y = {ys[0]:.1f} to {ys[-1]:.1f} um")
 
 # Tracks and their taps
-east_x = top.dbbox().right + 3.0
+east_x = d.top.dbbox().right + 3.0
 for net in sorted(EAST):
     track_x[net] = east_x
     east_x += 0.82
-# Run each track only as far as its own taps reach, so that long neighbours do not couple.
-span = {}
-for net, y_line, _, _, width in lines:
-    low, high = span.get(net, (y_line, y_line))
-    span[net] = (min(low, y_line - width / 2 - 0.3), max(high, y_line + width / 2 + 1.3))
 # The supplies run the whole height: they shield in from csa_out.
-full = (min(low for low, _ in span.values()), max(high for _, high in span.values()))
-for net in list(TRACK_WIDE) + shields:
-    span[net] = full
-for net in order + sorted(EAST):
-    width = TRACK_WIDE.get(net, 0.32)
-    low, high = span[net]
-    rect("met2", track_x[net] - width / 2, low, track_x[net] + width / 2, high)
-for net, y_line, x_end, layer, width in lines:
-    tx = track_x[net]
-    overhang = 0.2 if tx > x_end else -0.2
-    rect(layer, tx + overhang, y_line - width / 2, x_end, y_line + width / 2)
-    if layer == "met1":
-        for vy in steps(y_line - width / 2, y_line + width / 2, 0.32, 0.32):
-            via1(tx, vy)
-    else:
-        via2(tx, y_line)
+span, full = d.tracks(track_x, TRACK_WIDE, list(TRACK_WIDE) + shields)
 
 # Tie the shields to vss above and below the tracks
 for bar_y in (full[0] - 0.6, full[1] + 0.4):
-    rect("met1", track_x[shields[-1]] - 0.2, bar_y - 0.2, track_x["vss"] + 0.2, bar_y + 0.2)
+    d.rect("met1", track_x[shields[-1]] - 0.2, bar_y - 0.2, track_x["vss"] + 0.2, bar_y + 0.2)
     for net in shields + ["vss"]:
         low, high = span[net]
-        rect("met2", track_x[net] - 0.16, min(low, bar_y - 0.2), track_x[net] + 0.16, max(high, bar_y + 0.2))
-        via1(track_x[net], bar_y)
+        d.rect("met2", track_x[net] - 0.16, min(low, bar_y - 0.2), track_x[net] + 0.16, max(high, bar_y + 0.2))
+        d.via1(track_x[net], bar_y)
 
 # Port labels at the top of their tracks
 for net in PORTS:
-    tx = track_x[net]
-    high = span[net][1]
-    rect("met2_pin", tx - 0.16, high - 0.9, tx + 0.16, high - 0.1)
-    top.shapes(index["met2_label"]).insert(db.Text(net, db.Trans(grid(tx), grid(high - 0.5))))
+    d.label(net, track_x[net], span[net][1])
 
-bbox = top.dbbox()
-print(f"cell core: {bbox.width():.1f} x {bbox.height():.1f} um")
-output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
-os.makedirs(os.path.dirname(output), exist_ok=True)
-layout.write(output)
-print(f"wrote {output}")
+d.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")

@@ -1,4 +1,4 @@
-"""Merge the fingers of the extracted core."""
+"""Merge the fingers of an extracted block."""
 
 # Magic writes every finger of a MOS array as its own device, 936 of them in the core, and the
 # channel benches then run four to five times slower than on the schematic. Fingers that share
@@ -58,7 +58,7 @@ def passive_signature(tokens, net=str.lower):
     return None
 
 
-def schematic_devices(path, top="core"):
+def schematic_devices(path, top):
     """Schematic devices of the top cell by signature, each with its instance names as seen flat."""
     text = []
     for name in [path] + re.findall(r"^\.include\s+(\S+)", Path(path).read_text(), re.MULTILINE):
@@ -77,14 +77,16 @@ def schematic_devices(path, top="core"):
     if top not in subckts:
         raise SystemExit(f"fingers: no subckt {top} in {path}")
     devices = {}
+    # The top cell's own devices, then those of the subcircuits it holds
+    parts = [("", {}, subckts[top]["lines"])]
     for tokens in subckts[top]["lines"]:
         child = tokens[-1].lower()
-        if child not in subckts:
-            continue
-        prefix = tokens[0].lower() + "_"
-        mapping = dict(zip(subckts[child]["ports"], [t.lower() for t in tokens[1:-1]]))
+        if child in subckts:
+            mapping = dict(zip(subckts[child]["ports"], [t.lower() for t in tokens[1:-1]]))
+            parts.append((tokens[0].lower() + "_", mapping, subckts[child]["lines"]))
+    for prefix, mapping, lines in parts:
         net = lambda name: mapping.get(name.lower(), prefix + name.lower())
-        for device in subckts[child]["lines"]:
+        for device in lines:
             if len(device) > 5 and MOS.match(device[5]):
                 params = dict(token.lower().split("=", 1) for token in device[6:] if "=" in token)
                 key = signature(device[5], net(device[1]), net(device[2]), net(device[3]), net(device[4]),
@@ -177,7 +179,7 @@ def main():
         raise SystemExit(f"fingers: no MOS device in {source}")
 
     # Merge the fingers, then name the devices
-    devices = schematic_devices(schematic)
+    devices = schematic_devices(schematic, Path(schematic).stem)
     merged, count = merge(lines, devices)
     merged = rename(merged, devices)
     target.parent.mkdir(parents=True, exist_ok=True)
