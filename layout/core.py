@@ -319,4 +319,5 @@ for bar_y in (full[0] - 0.6, full[1] + 0.4):
 for net in PORTS:
     d.label(net, track_x[net], span[net][1])
 
+d.guard(track_x["vss"])
 d.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds")

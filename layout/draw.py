@@ -443,6 +443,23 @@ class Drawing:
                 self.via2(tx, y_line)
         return span, whole
 
+    def guard(self, x_tie, tie="vss", margin=2.0):
+        """Substrate guard ring around everything drawn so far, tied at the top and bottom to the
+        track of tie at x_tie. Returns the ring's box."""
+        box = self.top.dbbox()
+        # Keep the corners on a 10 nm grid, so that the contacts centred between them stay on 5 nm.
+        x0, y0 = [round(v - margin - 0.5, 2) for v in (box.left, box.bottom)]
+        x1, y1 = round(box.right + margin + 0.5, 2), round(box.top + margin, 2)
+        self.tap_strip(x0, x1, y0, "n")
+        self.tap_strip(x0, x1, y1, "n")
+        self.tap_column(x0, y0, y1 + 0.5, "n")
+        self.tap_column(x1 - 0.5, y0, y1 + 0.5, "n")
+        self.rect("met2", x_tie - 0.16, y0 + 0.09, x_tie + 0.16, y1 + 0.41)
+        for y in (y0 + 0.25, y1 + 0.25):
+            self.via1(x_tie, y)
+        print(f"guard ring on {tie}: {x1 - x0:.1f} x {y1 + 0.5 - y0:.1f} um")
+        return x0, y0, x1, y1 + 0.5
+
     def label(self, net, x, y_high):
         """Port pin and label on second metal, below y_high on a track at x."""
         self.rect("met2_pin", x - 0.16, y_high - 0.9, x + 0.16, y_high - 0.1)
