@@ -19,13 +19,11 @@ XMdiode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32
 XMcore ib_core ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit copy of the diode
 XMshp ib_shp ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit copy of the diode
 XMbuf ib_buf ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ unit copy of the diode
-Cw_ngate ngate vss 20f $ estimated wire load
 
 * Divide down to 100 nA
 XMdivide pgate ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=11.6 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a hundredth of the diode, l set at tt for the narrow-width shift
 XMpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=2 nf=10 ad=1.62 as=1.62 pd=17 ps=17 $ 100 nA; l=2 keeps the gate line fast, it settles within 1 us of en
 XMpark_pgate pgate awake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the PMOS mirror gate to vdd
-Cw_pgate pgate vss 20f $ estimated wire load
 
 * Source 100 nA units
 * The core divides these down itself. A 1 nA line would take milliseconds to charge the gates it feeds.

@@ -147,13 +147,18 @@ def operating_levels(folder, name, preamble, body, controls, settings):
 
 
 def fcs_prefix(netlist):
-    """ngspice's prefix for a net inside the core's fcs instance, on the schematic or the flat extracted core."""
+    """ngspice's prefix for a net inside the core's fcs instance, on the schematic or the flat extracted core.
+
+    A configuration that does not list the core takes its schematic from the harness.
+    """
     text = Path(netlist).read_text(errors="replace")
     if re.search(r"^\.subckt\s+fcs\s", text, re.MULTILINE | re.IGNORECASE):
         return "xbench.xchannel.xcore.xfcs."
     if re.search(r"\bxfcs_\w", text, re.IGNORECASE):
         return "xbench.xchannel.xcore.xfcs_"
-    raise BenchError(f"{netlist}: neither an fcs subckt nor flat xfcs_ nets")
+    if not re.search(r"^\.subckt\s+core\s", text, re.MULTILINE | re.IGNORECASE):
+        return "xbench.xchannel.xcore.xfcs."
+    raise BenchError(f"{netlist}: a core with neither an fcs subckt nor flat xfcs_ nets")
 
 
 def with_sequencer(body, folder, vvp):
