@@ -41,9 +41,9 @@ build/extracted/%_fingers.spice: build/layout/%.gds layout/fingers.py analog/%.s
 
 build/extracted/core_fingers.spice: analog/csa.spice analog/fcs.spice
 
-# Draw the picture of the core
+# Draw the picture of the blocks side by side
 plot: layout
-	$(LAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/layout_core.png
+	$(LAYOUT_PYTHON) layout/plot.py doc/layout_blocks.png $(BLOCKS:%=build/layout/%.gds)
 
 # Run the measurement tests
 pytest: deps

@@ -161,6 +161,18 @@ def fcs_prefix(netlist):
     raise BenchError(f"{netlist}: a core with neither an fcs subckt nor flat xfcs_ nets")
 
 
+def corebias_prefix(netlist):
+    """ngspice's prefix for a net or device inside the core bias cell's csa_bias instance, on the
+    schematic or the flat extracted cell."""
+    text = Path(netlist).read_text(errors="replace")
+    drawn = re.search(r"^\.subckt\s+corebias\s", text, re.MULTILINE | re.IGNORECASE)
+    if not drawn or re.search(r"^\.subckt\s+csa_bias\s", text, re.MULTILINE | re.IGNORECASE):
+        return "xbench.xchannel.xcorebias.xcsab."
+    if re.search(r"\bxcsab_\w", text, re.IGNORECASE):
+        return "xbench.xchannel.xcorebias.xcsab_"
+    raise BenchError(f"{netlist}: a core bias cell with neither a csa_bias subckt nor flat xcsab_ names")
+
+
 def with_sequencer(body, folder, vvp):
     """The deck's lines with benches/sequencer.spice inlined, its d_cosim reading VVP through a link in FOLDER.
 
@@ -207,6 +219,10 @@ def main(bench, tag="", settings=(), codes=""):
         for cell in ("fcs", "csa"):
             flat = prefix.replace("xfcs", f"x{cell}")
             text = text.replace(f"${cell.upper()}/", flat).replace(f"xbench.xchannel.xcore.x{cell}.", flat)
+    if "xbench.xchannel.xcorebias." in text:
+        prefix = corebias_prefix(netlist)
+        for cell in ("xcsab", "xfcsb"):
+            text = text.replace(f"xbench.xchannel.xcorebias.{cell}.", prefix.replace("xcsab", cell))
     title, body, control = split_deck(text)
     name = f"{bench}_{tag}" if tag else bench
     suffix = f"_{tag}" if tag else ""

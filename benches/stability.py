@@ -270,6 +270,36 @@ def cut_gates(netlist, loop, subckt, port_name, path):
         netlist.cut(loop, gate_path, owner, index, 2, "load")
 
 
+def ota_outputs(output):
+    """Each OTA instance of the shaper's schematic with its output net, in order."""
+    found = []
+    for line in logical_lines(ROOT / "analog" / "shaper.spice"):
+        tokens = line.split()
+        if tokens[0].lower().startswith("xota") and tokens[-1].lower() == "ota":
+            found.append((tokens[0].lower(), tokens[1 + output].lower()))
+    if len(found) != 4:
+        raise BenchError(f"shaper break: {len(found)} ota instances in analog/shaper.spice, expected 4")
+    return found
+
+
+def cut_terminals(netlist, loop, path, subckt, prefix, net):
+    """Move every terminal on net of the devices whose names start with prefix onto the drive side."""
+    moved = 0
+    for index in list(netlist.subckts[subckt].lines):
+        tokens = netlist.lines[index].split()
+        if not tokens[0].lower().startswith(prefix):
+            continue
+        for terminal, token in enumerate(tokens[1:], 1):
+            if "=" in token:
+                break
+            if token.lower() == net:
+                netlist.cut(loop, path, subckt, index, terminal, "drive")
+                tokens = netlist.lines[index].split()
+                moved += 1
+    if moved == 0:
+        raise BenchError(f"{loop} break: no device named {prefix}* on {net} in {subckt}")
+
+
 def make_breaks(netlist):
     """Cut the CSA, FCS, follower, integrator and buffer loops; returns the loop names in order."""
     for name in ("harness", "core", "shaper", "buffer", "ota"):
@@ -291,12 +321,18 @@ def make_breaks(netlist):
     shaper_path = (("xbench", "harness"),) + netlist.single_path("shaper")
     output = netlist.subckts["ota"].ports.index(port(netlist, "ota", "out"))
     otas = [index for index, _, _, model in netlist.children("shaper") if model == "ota"]
-    if len(otas) != 4:
-        raise BenchError(f"shaper break: {len(otas)} ota instances directly in shaper, expected 4")
     loops = ["csa", "fcs", "fol", "folp"]
-    for number, index in enumerate(otas, 1):
-        netlist.cut(f"int{number}", shaper_path, "shaper", index, 1 + output, "drive")
-        loops.append(f"int{number}")
+    if otas:
+        if len(otas) != 4:
+            raise BenchError(f"shaper break: {len(otas)} ota instances directly in shaper, expected 4")
+        for number, index in enumerate(otas, 1):
+            netlist.cut(f"int{number}", shaper_path, "shaper", index, 1 + output, "drive")
+            loops.append(f"int{number}")
+    else:
+        # The drawn shaper is one flat subckt: move each OTA's own devices off its output net
+        for number, (name, net) in enumerate(ota_outputs(output), 1):
+            cut_terminals(netlist, f"int{number}", shaper_path, "shaper", f"{name}_", net)
+            loops.append(f"int{number}")
 
     # Cut the buffer at its feedback gate
     buffer_path = (("xbench", "harness"),) + netlist.single_path("buffer")
@@ -405,13 +441,18 @@ def read_operating_point(path):
 
 def headroom(netlist, state, values):
     """Drain-source drop of each device that the state's active half runs: (label, volts)."""
-    path = (("xbench", "harness"),) + netlist.single_path("fcs_bias")
+    # The drawn core bias cell is one flat subckt, where the FCS bias devices carry xfcsb_ before their names
+    if netlist.paths_to("fcs_bias"):
+        subckt, prefix = "fcs_bias", ""
+    else:
+        subckt, prefix = "corebias", "xfcsb_"
+    path = (("xbench", "harness"),) + netlist.single_path(subckt)
     drops = []
     for label, device, boosted in HEADROOM[state["comdir"]]:
         if boosted and not state["boost"]:
             continue
         volts = []
-        for net in device_nodes(netlist, "fcs_bias", device):
+        for net in device_nodes(netlist, subckt, prefix + device):
             name = netlist.node_name(path, net, ground=True)
             if name != "0" and name not in values:
                 raise BenchError(f"the operating point has no node {name}")

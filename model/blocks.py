@@ -51,9 +51,9 @@ CELLS = {"analog/csa.spice": ("csa", "$CSA/"), "analog/fcs.spice": ("fcs", "$FCS
 # together with it. Each sink: instance, its source resistor, its drain net, and whether its drain
 # current reaches the CSA (the output leg's START sink is switched off).
 GROUPS = {
-    "input_leg": {"line": "XRFNB1", "cap": "XCFNB1", "feed": "xbench.xchannel.xcorebias.xcsab.nb1",
+    "input_leg": {"line": "XRFNB1", "cap": "XCFNB1", "feed": "$CSB/nb1",
                   "sinks": (("XMS1", "XRS1", "$CSA/b", True), ("XMS1F", "XRS1F", "$CSA/b", True))},
-    "output_leg": {"line": "XRFNB2", "cap": None, "feed": "xbench.xchannel.xcorebias.xcsab.nb2",
+    "output_leg": {"line": "XRFNB2", "cap": None, "feed": "$CSB/nb2",
                    "sinks": (("XMS2", "XRS2", "$CSA/d2", True), ("XMS2F", "XRS2F", "$CSA/d2f", False))},
 }
 LINES = {f"line_{name}": group["feed"] for name, group in GROUPS.items()}
@@ -108,9 +108,10 @@ def prefixes(netlist):
     """ngspice's prefixes for the nets inside the core's csa and fcs, schematic or flat extraction."""
     try:
         fcs = RUNNER.fcs_prefix(netlist)
+        csb = RUNNER.corebias_prefix(netlist)
     except RUNNER.BenchError as error:
         raise BlockError(str(error)) from None
-    return {"$CSA/": fcs.replace("xfcs", "xcsa"), "$FCS/": fcs}
+    return {"$CSA/": fcs.replace("xfcs", "xcsa"), "$FCS/": fcs, "$CSB/": csb}
 
 
 def wiring_on_input(netlist):
@@ -195,7 +196,7 @@ def channel_deck(header, netlist, names):
             lines += [f"let probe{index} = {probe}", f"echo \"op {sign} {probe} = $&probe{index}\""]
         lines += [f"noise v(out) vdd {SWEEP}", "setplot previous", f"wrdata noise_{sign}.dat onoise_spectrum"]
         for line, node in LINES.items():
-            lines += [f"noise v({node}) vdd {SWEEP}", "setplot previous",
+            lines += [f"noise v({resolve(node, names)}) vdd {SWEEP}", "setplot previous",
                       f"wrdata {line}_{sign}.dat onoise_spectrum"]
 
     # Baseline at out against leakage, each comdir at its own Iadj code
