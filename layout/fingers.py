@@ -80,7 +80,8 @@ def schematic_devices(path, top):
     # The top cell's own devices, then those of the subcircuits it holds
     parts = [("", {}, subckts[top]["lines"])]
     for tokens in subckts[top]["lines"]:
-        child = tokens[-1].lower()
+        # The subcircuit's name is the last token that is not a parameter
+        child = next((token.lower() for token in reversed(tokens) if "=" not in token), "")
         if child in subckts:
             mapping = dict(zip(subckts[child]["ports"], [t.lower() for t in tokens[1:-1]]))
             parts.append((tokens[0].lower() + "_", mapping, subckts[child]["lines"]))
