@@ -5,8 +5,9 @@
 .include analog/adapulse.spice
 .include benches/detector.spice
 
-* Blocks not drawn yet
+* Blocks as schematics
 * A configuration that lists a block as a cell drops these copies and simulates its own.
+.include analog/core.spice
 .include analog/corebias.spice
 .include analog/shaper.spice
 .include analog/buffer.spice
