@@ -6,6 +6,8 @@ from draw import Drawing, finger_rows
 OTAS = [(1, "vg1", "out1"), (2, "vg2", "out2"), (3, "vg3", "out3"), (4, "vg4", "sh_out")]
 
 # Trim resistors: name, a, b, lfix, lone, k
+# Each is a chain of equal units of lone, so the trim steps track one another: four, two and one
+# units for the switched segments, then four units and a shorter remainder for the fixed part.
 TRIM = [
     ("XRCR", "vg1", "cr", 187.7, 42.6, 1.0),
     ("XRF1", "vg1", "out1", 1508.0, 347.3, 0.125),
@@ -31,7 +33,8 @@ RES_SEGMENT = 90.0
 # The units of one chain sit at the pitch of a meander's own segments.
 UNIT_GAP = 0.5
 
-# Feedback capacitors as arrays of one unit MIM: name, top, bottom, units, columns
+# Feedback capacitors as arrays of the 0.125 pF unit, so the four tau_s track: name, top, bottom,
+# units, columns
 MIM_UNIT = 7.76
 MIM_GAP = 1.6
 CF = [("XCF1", "vg1", "out1", 1, 1), ("XCF2", "vg2", "out2", 16, 4), ("XCF3", "vg3", "out3", 8, 4),
@@ -49,6 +52,9 @@ def alternate(first, other, count):
     return [first if i % 2 == 0 else other for i in range(count + 1)]
 
 
+# Matched rows, dummies at both ends of each
+# Input pair in pairs of fingers ABBA ABBA on one diffusion, for a common centroid against the
+# offset gradients
 def pair_row(n, vg):
     """Input pair XM1/XM2 of one OTA."""
     tail, d1, x1 = net(n, "tail"), net(n, "d1"), net(n, "x1")
@@ -62,6 +68,7 @@ def pair_row(n, vg):
     return (f"pair{n}", "n", 12, 2, [(strips, gates)], (vg, "vref"), 0.3)
 
 
+# Mirror load in the same ABBA order, its mismatch adds to the pair's offset
 def mirror_row(n):
     """Mirror load XM3/XM4 of one OTA."""
     d1, x1 = net(n, "d1"), net(n, "x1")
@@ -74,6 +81,7 @@ def mirror_row(n):
     return (f"mirror{n}", "p", 8, 2, [(strips, gates)], d1, 0.3)
 
 
+# Tails of all four OTAs beside their bias diode, so the tail currents track
 def tail_row():
     """Tails XM5 of the four OTAs with the bias diode XMN0."""
     strips, gates = ["vss", "vss"], ["vss"]
@@ -86,6 +94,7 @@ def tail_row():
     return ("tails", "n", 8, 2, [(strips, gates)], "nbias", 0.3)
 
 
+# Output sinks of all four OTAs on one diffusion with the same bias
 def sink_row():
     """Output sinks XM7 of the four OTAs."""
     strips, gates = ["vss", "vss"], ["vss"]
@@ -98,6 +107,7 @@ def sink_row():
     return ("sinks", "n", 10, 2, [(strips, gates)], "nbias", 0.3)
 
 
+# Input mirror interdigitated ABBA, XMP2 beside it on the same diffusion
 def bias_row():
     """Bias mirror XMP0/XMP1, with XMP2 at the end."""
     strips = ["vdd", "vdd", "ib_shp", "vdd", "nbias", "vdd", "nbias", "vdd", "ib_shp", "vdd", "ng", "ng"]
@@ -105,6 +115,7 @@ def bias_row():
     return ("bias", "p", 8, 1, [(strips, gates)], "ib_shp", 0.3)
 
 
+# The vref leg's mirror: XMR4 in the middle of XMR5, which sets the 4x leg current
 def reference_mirror_row():
     """XMR4 in the middle of its 4x copy XMR5."""
     strips = ["vdd", "vdd", "vref_raw", "vdd", "vref_raw", "vdd", "pref", "vdd", "vref_raw", "vdd",
