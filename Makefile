@@ -26,7 +26,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ rtl/sequencer.sv
 
 # Draw the blocks
-BLOCKS := core
+BLOCKS := core buffer
 layout: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py layout/draw.py
