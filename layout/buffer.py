@@ -35,10 +35,11 @@ NMOS = [
 ]
 
 PMOS = [
-    # XMP's twelve units in islands of one finger, XMPD as the middle island
-    ("pull_up", "p", 10, 0.5,
-     slots("D" + "U" * 6 + "R" + "U" * 6 + "D",
-           {"U": (["vdd", "out"], ["x"]), "R": (["vdd", "xd"], ["xd"])}, "vdd"), ("x", "xd"), SD),
+    ("cascode_bias", "p", 1, 8, slots("DMD", {"M": (["vdd", "vcas"], ["vcas"])}, "vdd"), "vcas", SD),
+    # XMPI, XMPB and XMPN as 3, 4 and 2 fingers on shared vdd strips
+    ("bias_p", "p", 8, 1,
+     slots("DMD", {"M": (["z", "vdd"] * 2 + ["ib_buf", "vdd"] * 2 + ["nbias", "vdd"], ["ib_buf"] * 9)}, "vdd"),
+     "ib_buf", SD),
     # cascodes, common centroid in islands of two fingers
     ("cascode", "p", 8, 1,
      slots("DABBAD", {"A": (["fa", "da", "fa"], ["vcas"] * 2), "B": (["fb", "y", "fb"], ["vcas"] * 2)}, "vdd"),
@@ -47,16 +48,15 @@ PMOS = [
     ("source", "p", 8, 2,
      slots("DAFBD", {"A": (["fa", "sa"] * 3, ["pfold"] * 5), "F": (["pfold", "sf"] * 3, ["pfold"] * 5),
                      "B": (["sb", "fb"] * 3, ["pfold"] * 5)}, "vdd"), "pfold", SD),
-    # XMPI, XMPB and XMPN as 3, 4 and 2 fingers on shared vdd strips
-    ("bias_p", "p", 8, 1,
-     slots("DMD", {"M": (["z", "vdd"] * 2 + ["ib_buf", "vdd"] * 2 + ["nbias", "vdd"], ["ib_buf"] * 9)}, "vdd"),
-     "ib_buf", SD),
-    ("cascode_bias", "p", 1, 8, slots("DMD", {"M": (["vdd", "vcas"], ["vcas"])}, "vdd"), "vcas", SD),
+    # XMP's twelve units in islands of one finger, XMPD as the middle island
+    ("pull_up", "p", 10, 0.5,
+     slots("D" + "U" * 6 + "R" + "U" * 6 + "D",
+           {"U": (["vdd", "out"], ["x"]), "R": (["vdd", "xd"], ["xd"])}, "vdd"), ("x", "xd"), SD),
 ]
 
 RES = [
     # name, w, l, net a, net b, segment
-    ("XRX", 0.35, 300.0, "xd", "x", 60.0),
+    ("XRX", 0.35, 300.0, "xd", "x", 20.0),
     ("XRZ", 0.35, 0.51, "y", "yz", 90.0),
     # source resistors with their replica in the middle, three alike bars
     ("XRTA", 0.35, 15.0, "vdd", "sa", 90.0),
@@ -64,11 +64,9 @@ RES = [
     ("XRTB", 0.35, 15.0, "vdd", "sb", 90.0),
 ]
 
-MIM = [
-    # name, size, top plate, bottom plate
-    ("XCC", 63.0, "yz", "out"),
-    ("XCX", 30.0, "x", "vdd"),
-]
+# MIMs: name, size, top plate, bottom plate. XCX stands beside the resistor section.
+MIM_MILLER = ("XCC", 63.0, "yz", "out")
+MIM_FILTER = ("XCX", 30.0, "x", "vdd")
 
 PORTS = ["vdd", "vss", "sh_out", "out", "ib_buf"]
 
@@ -87,10 +85,10 @@ print(f"{len(ORDER)} tracks, blocks start at x = {X0:.2f} um")
 # NMOS group
 y = d.group(NMOS, "n", "vss", X0, 2.0)
 
-# MIM section
-for name, size, top_net, bottom_net in MIM:
-    y = d.mim_single(X0 + 6.0, y + 6.0, size, top_net, bottom_net)
-print(f"MIM section up to y = {y:.1f} um")
+# Miller MIM
+name, size, top_net, bottom_net = MIM_MILLER
+y = d.mim_single(X0 + 6.0, y + 6.0, size, top_net, bottom_net)
+print(f"{name} up to y = {y:.1f} um")
 
 # PMOS group
 y = d.group(PMOS, "p", "vdd", X0, y + 3.0)
@@ -121,6 +119,11 @@ d.tap_column(X0 - 2.0, ring_y0, y + 0.5, "n")
 d.tap_column(res_right - 0.5, ring_y0, y + 0.5, "n")
 d.line("vss", ring_y0 + 0.25, X0 - 1.7)
 print(f"resistor section up to y = {y:.1f} um")
+
+# Filter MIM east of the resistor ring, its leads passing over the ring
+name, size, top_net, bottom_net = MIM_FILTER
+top_y = d.mim_single(res_right + 4.0, ring_y0 + 1.0, size, top_net, bottom_net)
+print(f"{name} up to y = {top_y:.1f} um")
 
 # Tracks and their taps
 span, full = d.tracks(track_x, TRACK_WIDE, list(TRACK_WIDE) + SHIELDS)
