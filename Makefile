@@ -33,11 +33,16 @@ build/layout/%.gds: layout/%.py layout/draw.py
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # Extract the blocks and merge their fingers for simulation
+# Move couplings under 1 fF to ground in every block but the core, whose own rows read its
+# couplings. The shaper's 2,500 small couplings to the tracks more than doubled a bench's time.
+LUMP := --lump 1e-15
 extract: $(BLOCKS:%=build/extracted/%_fingers.spice)
 
 build/extracted/%_fingers.spice: build/layout/%.gds layout/fingers.py analog/%.spice
 	signoff extract -D $*_extracted= signoff/$*.toml $*
-	$(PYTHON) layout/fingers.py analog/$*.spice build/extracted/$*.spice $@
+	$(PYTHON) layout/fingers.py analog/$*.spice build/extracted/$*.spice $@ $(LUMP)
+
+build/extracted/core_fingers.spice: LUMP :=
 
 build/extracted/core_fingers.spice: analog/csa.spice analog/fcs.spice
 build/extracted/shaper_fingers.spice: analog/ota.spice
