@@ -102,7 +102,7 @@ CROSSING_CORNERS := ss_cold_rclow ff_hot_lowv ff_hot_rchigh ss_cold_highv
 CROSSING_BENCHES := inl oppoints pulse buffer_sweep power undershoot
 CROSSING_JOBS ?= 2
 
-.PHONY: crossings dr4 dr7-train dr10 dr11 model-records datasheet-plots
+.PHONY: crossings dr4 dr7-train dr10 dr11 model-records datasheet-plots schematic-records
 
 # Run each block's shortest bench at the four crossings
 crossings: deps rtl layout extract
@@ -160,3 +160,11 @@ datasheet-plots: deps rtl layout extract
 	done; wait
 	@head -q -n 1 $(RECORDS)/datasheet/model.log $(RECORDS)/datasheet/noise.log $(RECORDS)/datasheet/wakeup.log
 	$(PYTHON) -m records.plots $(RECORDS)/datasheet doc
+
+# Run every bench of the channel on the schematics, which the results tables set beside the
+# extracted channel's figures
+SCHEMATIC_JOBS ?= 4
+schematic-records: deps rtl
+	@mkdir -p $(RECORDS)
+	signoff sim signoff/adapulse.toml function noise inl wakeup wakeup_low power startup pulse undershoot \
+	  oppoints model stability sequencer flow --schematic -j $(SCHEMATIC_JOBS) --out $(RECORDS)/schematic
