@@ -26,7 +26,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ rtl/sequencer.sv
 
 # Draw the blocks
-BLOCKS := core
+BLOCKS := core corebias
 layout: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py layout/draw.py
@@ -40,6 +40,7 @@ build/extracted/%_fingers.spice: build/layout/%.gds layout/fingers.py analog/%.s
 	$(PYTHON) layout/fingers.py analog/$*.spice build/extracted/$*.spice $@
 
 build/extracted/core_fingers.spice: analog/csa.spice analog/fcs.spice
+build/extracted/corebias_fingers.spice: analog/csa_bias.spice analog/fcs_bias.spice
 
 # Draw the picture of the core
 plot: layout
