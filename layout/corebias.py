@@ -20,7 +20,7 @@ MOS = [
     ("XCFVC1", "p", 67, 20, 6, 2, "vdd", "vc1f", "vdd"),
     ("XCFNBC", "n", 67, 20, 6, 2, "vss", "nbcf", "vss"),
     ("XCFVC2", "p", 33, 20, 3, 1, "vdd", "vc2f", "vdd"),
-    # bypass switches, the filtered end as drain
+    # bypass switches, the unfiltered end as source
     ("XBNIB", "n", 2, 0.15, 1, 1, "ibf", "hold_p", "ib_core"),
     ("XBPIB", "p", 2, 0.15, 1, 1, "ibf", "hold_b", "ib_core"),
     ("XBNNB1", "n", 2, 0.15, 1, 1, "nb1f", "byp_p", "nb1"),
@@ -125,7 +125,8 @@ PAIRED = {
                        {"3": ("nbias", "nbias"), "4": ("vc1", "nbias"), "5": ("vc2", "nbias")}, "453354"),
 }
 
-# Copies of the 10 nA unit on iu_core, plain rows of the unit finger with dummies at the ends
+# Copies of the 10 nA unit on iu_core, plain rows of the unit finger with dummies at the ends.
+# boost_floor holds XMNB and XMFB1 in one row, the others take a row an island.
 COPIES = {
     # name: list of (fingers, drain) islands
     "boost_floor": [(5, "qnb"), (2, "x")],
@@ -133,7 +134,6 @@ COPIES = {
     "XMPFB1": [(30, "xp")],
     "XMPFB9": [(54, "qp9")] * 4,
 }
-# boost_floor holds XMNB and XMFB1 in one row, the others take a row an island
 
 # Poly resistors
 RES = [
@@ -152,7 +152,7 @@ RES_REPLICA = [
     ("XRR2", 0.35, 14.08, "nr2", "vss"),
     ("XRRC", 0.35, 44.29, "nrc", "vss"),
 ]
-# A long segment keeps the 24 Mohm filters about as tall as the transistor groups are wide
+# Fold the filters at 150 um, which holds each 24 Mohm line to about 140 um of height
 RES_SEGMENT = 150.0
 
 MIMS = [("XCY", 10, "y", "vss"), ("XCYP", 15.8, "yp", "vdd")]
@@ -271,7 +271,7 @@ def resistors(entries, y0):
     return y + 0.5
 
 
-# Check that every schematic device is drawn once
+# Check that every device of the table is placed
 drawn = [n for names in GATHERED.values() for n in names] + ["XBY1", "XBY2", "XBY3", "XBY4", "XSI0B", "XSI0C",
                                                              "XSNA9", "XSNB"]
 drawn += [name for name in CSA_PMOS + NMOS + FCS_PMOS if any(m[0] == name for m in MOS)]
