@@ -160,15 +160,16 @@ MIMS = [("XCY", 10, "y", "vss"), ("XCYP", 15.8, "yp", "vdd")]
 # Groups of rows, from the bottom up
 # The PMOS replicas stand right above their resistors, the NMOS replicas right above theirs. The
 # Iadj rows close the NMOS group next to XCY and the push mirror opens the PMOS group next to XCYP,
-# which keeps x, xp, y and yp to a few rows each.
+# which keeps x, xp, y and yp to a few rows each. The control inverters stand above the span of the
+# filtered lines' tracks, so that their gate lines do not cross those tracks.
 CSA_PMOS = ["XMV1", "XMV2", "bypass_p1", "bypass_p2", "bypass_p3", "XBPNB2", "XCFVC2", "XCFVC1", "XCFIB",
-            "bias_mirror", "bypass_control", "hold_p", "fast_p"]
+            "bias_mirror"]
 NMOS = ["XMR1", "XMR2", "XMRC", "bypass_n1", "bypass_n2", "bypass_n3", "XBNNB2", "XCFNB1", "XCFNBC",
         "cascode_mirror", "hold_n", "fast_n", "bypass_nor", "XMVS", "XMVN", "XI0D", "comdir_n", "boost_n",
         "iadj01_n", "iadj23_n", "XMPFB9", "xp_switch", "XMPFB1", "XMFB9", "x_switch", "boost_floor", "dac",
         "dac_switch", "y_switch", "pull_mirror"]
 FCS_PMOS = ["push_mirror", "cascode_gates", "XMI0B", "i0_switch", "comdir_p", "boost_p", "iadj01_p",
-            "iadj23_p"]
+            "iadj23_p", "bypass_control", "hold_p", "fast_p"]
 
 PORTS = ("vdd vss hold fast boost comdir iadj0 iadj1 iadj2 iadj3 ib_core iu_core csa_out cr hold_p hold_b "
          "hold_d hold_e fast_b fast_p nb1f vc1f vc2f nbcf nb2f x y xp yp vnc vpc i0_core cd_p bst_p bst_b "
