@@ -177,10 +177,13 @@ PORTS = ("vdd vss hold fast boost comdir iadj0 iadj1 iadj2 iadj3 ib_core iu_core
 # csa_out and cr pass by the cell: they get a labelled stub and no track
 UNUSED = ["csa_out", "cr"]
 
-# Track order from the devices outward on the west side: a wide vss, then the loop nodes and the
-# filtered lines, each followed by a grounded shield track
+# Track order from the devices outward on the west side: a wide vss, then the loop nodes, the
+# filtered lines and the bypass controls, each followed by a grounded shield track
+# The bypass and hold controls get shields as well: beside nb1 and nbc over 190 um, byp_b put 8 fF
+# on each, and the wake-up excursion at tt doubled.
 TRACK_WIDE = {"vss": 2.0, "vdd": 2.0}
-SHIELDED = ["x", "xp", "y", "yp", "ibf", "nb1f", "vc1f", "nb2f", "nbcf", "vc2f"]
+SHIELDED = ["x", "xp", "y", "yp", "ibf", "nb1f", "vc1f", "nb2f", "nbcf", "vc2f", "byp_b", "byp_p", "hold_b",
+            "hold_p"]
 
 
 def device(name):
