@@ -26,7 +26,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ rtl/sequencer.sv
 
 # Draw the blocks
-BLOCKS := core shaper buffer bias
+BLOCKS := core corebias shaper buffer bias
 layout: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py layout/draw.py
@@ -45,6 +45,7 @@ build/extracted/%_fingers.spice: build/layout/%.gds layout/fingers.py analog/%.s
 build/extracted/core_fingers.spice: LUMP :=
 
 build/extracted/core_fingers.spice: analog/csa.spice analog/fcs.spice
+build/extracted/corebias_fingers.spice: analog/csa_bias.spice analog/fcs_bias.spice
 build/extracted/shaper_fingers.spice: analog/ota.spice
 
 # Draw the picture of the blocks side by side
