@@ -295,7 +295,10 @@ for entry in RES + RES_REPLICA:
 for entry in MIMS:
     nets += [entry[2], entry[3]]
 nets += [p for p in PORTS if p not in UNUSED]
-order = ["vss"]
+# The boost switches' inner nodes hang on x, xp and y while boosted, and take the tracks next to
+# the rows: with long lines across the bus, 62 fF on qn9 and 39 fF on qnb cost the boosted pull
+# loop at 0.1 nA 3 degrees of margin.
+order = ["vss", "qn9", "qnb", "qf9", "qp9"]
 shields = []
 for net in SHIELDED:
     shields.append(f"shield{len(shields)}")

@@ -1,8 +1,8 @@
 """Results table of the datasheet"""
 
 # Rewrites the table between the results markers NAME of doc/datasheet.md from the spec/table.md of a
-# sign-off run, with the source of each figure
-# (python3 -m records.datasheet_table NAME TABLE RUN DATASHEET).
+# sign-off run, with the source of each figure, and beside it the figures of a run on the schematics
+# (python3 -m records.datasheet_table NAME TABLE RUN DATASHEET [SCHEMATIC_TABLE SCHEMATIC_RUN]).
 
 import re
 import sys
@@ -14,14 +14,14 @@ END = "<!-- end of results table {} -->"
 
 def source(row):
     if row.startswith("Model ENC"):
-        return "model, held against the transistors (extracted core)"
+        return "model, held against the transistors"
     if "sequencer bench" in row or "Icarus" in row:
         return "RTL in Icarus"
     if row.startswith("Extracted capacitance"):
         return "extraction of the drawn core"
     if "Routed sequencer" in row or "slack" in row:
         return "OpenROAD flow, sky130hd"
-    return "transistors: extracted core, other blocks as schematics"
+    return "transistors"
 
 
 def rows(table):
@@ -37,23 +37,36 @@ def rows(table):
     return parsed
 
 
-def render(name, parsed, run):
-    out = [BEGIN.format(name), "", f"Every figure below comes from {run}.", "",
-           "| Row | Limit | Worst | Unit | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
+def render(name, parsed, run, beside=None, beside_run=None):
+    if beside is None:
+        out = [BEGIN.format(name), "", f"Every figure below comes from {run}.", "",
+               "| Row | Limit | Worst | Unit | Where | Status | Source |", "|---|---|---|---|---|---|---|"]
+        for row, limit, worst, unit, where, _least, _greatest, status in parsed:
+            out.append(f"| {row} | {limit} | {worst} | {unit} | {where} | {status} | {source(row)} |")
+        return "\n".join(out + ["", END.format(name)])
+    schematic = {cells[0]: cells for cells in beside}
+    out = [BEGIN.format(name), "",
+           f"The extracted figures come from {run}, the schematic ones from {beside_run}.", "",
+           "| Row | Limit | Unit | Extracted | Where | Schematic | Where | Status | Source |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for row, limit, worst, unit, where, _least, _greatest, status in parsed:
-        out.append(f"| {row} | {limit} | {worst} | {unit} | {where} | {status} | {source(row)} |")
+        other = schematic.get(row)
+        figure, place = (other[2], other[4]) if other else ("not run", "")
+        out.append(f"| {row} | {limit} | {unit} | {worst} | {where} | {figure} | {place} | {status} | {source(row)} |")
     return "\n".join(out + ["", END.format(name)])
 
 
 def main():
-    if len(sys.argv) != 5:
-        raise SystemExit("usage: python3 -m records.datasheet_table NAME TABLE RUN DATASHEET")
+    if len(sys.argv) not in (5, 7):
+        raise SystemExit("usage: python3 -m records.datasheet_table NAME TABLE RUN DATASHEET "
+                         "[SCHEMATIC_TABLE SCHEMATIC_RUN]")
     name, table, run, datasheet = sys.argv[1], sys.argv[2], sys.argv[3], Path(sys.argv[4])
+    beside = (rows(sys.argv[5]), sys.argv[6]) if len(sys.argv) == 7 else (None, None)
     text = datasheet.read_text()
     pattern = re.compile(re.escape(BEGIN.format(name)) + ".*?" + re.escape(END.format(name)), re.DOTALL)
     if not pattern.search(text):
         raise SystemExit(f"{datasheet}: no results markers for {name}")
-    datasheet.write_text(pattern.sub(lambda _: render(name, rows(table), run), text))
+    datasheet.write_text(pattern.sub(lambda _: render(name, rows(table), run, *beside), text))
     print(f"wrote the results table of {datasheet} from {table}")
 
 

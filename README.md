@@ -146,16 +146,21 @@ it needs with pip.
 | `make sim` | runs every bench of the whole channel at the typical corner and prints its figures |
 | `make test` | runs what CI runs: the measurement tests, the build, `signoff run` on each configuration, and the pending list |
 
-`make layout` draws the core into build/layout/core.gds, `make extract` extracts it with Magic
-through `signoff extract` and merges Magic's per-finger devices back into the schematic's
-multi-finger ones (build/extracted/core_fingers.spice, which both configurations simulate), and
-`make plot` redraws its picture, doc/layout_core.png. `make dr7` prints the CSA output level at
-+10 and +50 pA in both comdir settings. The runs too long or too narrow for CI are make targets
-whose results stand in doc/records.md (`make dr4`, `make dr7-train`, `make dr10`, `make dr11`,
-`make model-records`) and doc/crossings.md (`make crossings`). `make datasheet-plots` redraws the
-datasheet's plots from fresh runs at the typical corner.
+`make layout` draws the five blocks into build/layout (`layout/core.py`, `layout/corebias.py`,
+`layout/shaper.py`, `layout/buffer.py` and `layout/bias.py`, which share the primitives of
+`layout/draw.py`). `make extract` extracts each with Magic through `signoff extract` and merges
+Magic's per-finger devices back into the schematic's multi-finger ones
+(build/extracted/BLOCK_fingers.spice, which every configuration simulates). Dummies with all four
+terminals on one net are dropped there, and outside the core each coupling under 1 fF is moved to
+ground at both its ends, which keeps a bench on the extracted channel near its time on the
+schematics. `make plot` redraws the picture of the blocks, doc/layout_blocks.png, and `make
+schematic-records` runs every bench of the channel on the schematics. `make dr7` prints the CSA
+output level at +10 and +50 pA in both comdir settings. The runs too long or too narrow for CI are
+make targets whose results stand in doc/records.md (`make dr4`, `make dr7-train`, `make dr10`,
+`make dr11`, `make model-records`) and doc/crossings.md (`make crossings`). `make
+datasheet-plots` redraws the datasheet's plots from fresh runs at the typical corner.
 
-![The drawn core: CSA input device, cascodes and sinks, hold switches, FCS and the MIM array of Cf and C2](doc/layout_core.png)
+![The five drawn blocks side by side: core, core bias cell, shaper, buffer and bias](doc/layout_blocks.png)
 
 ## Sign-off
 
@@ -202,7 +207,7 @@ normal operating point before the hold switch opens. `pd` high returns to SLEEP 
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit a block: `csa`, `fcs` and `core`, `shaper` with `ota`, `buffer`, `bias`, and the top level `adapulse` |
+| `analog/` | one SPICE subcircuit a block: `csa`, `fcs` and `core`, `csa_bias`, `fcs_bias` and `corebias`, `shaper` with `ota`, `buffer`, `bias`, and the top level `adapulse` |
 | `rtl/` | the wake-up sequencer |
 | `verify/` | the sequencer's self-checking testbench, its Icarus reset test and the script that runs both |
 | `flow/` | the sequencer through the OpenROAD flow for sky130hd, timed at the slow and fast corners |
@@ -210,15 +215,16 @@ normal operating point before the hold switch opens. `pd` high returns to SLEEP 
 | `benches/` | one ngspice deck a bench, the bench detector and harness, the runner and the stability bench |
 | `measure/` | peaking time, ENC integral, INL fit and settling time, used by the benches |
 | `tests/` | tests of the measurement scripts on analytic CR-RC^4 pulses, of the model's weighting integrals and parameter file, of the flow's report reader and of the sequencer script (`tests/cases/` holds the inputs), and the planted faults (`tests/faults/`) |
-| `layout/` | the drawn core (a klayout.db script), the finger merge of its extraction and the generator of its picture |
-| `signoff/` | the sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
+| `layout/` | one klayout.db script a drawn block, their shared drawing primitives, the finger merge of the extractions and the generator of their picture |
+| `signoff/` | the sign-off configurations (the channel, and each drawn block alone), the locked limits and the pending list |
 | `records/`, `crossings/` | configurations and a summary script for the recorded runs outside CI, the generators of the datasheet's plots and results table |
-| `doc/` | the design review table, the design failures met so far, the records, the crossings and the picture of the core layout |
+| `doc/` | the design review table, the design failures met so far, the records, the crossings and the picture of the drawn blocks |
 
 Every bench drives the channel through the bench detector: 20 pF, a leakage source of +1 or -1 nA
 with comdir set to match, and a 52 Mohm resistor through 1 nF for the detector's shot noise. Its
 capacitor starts at the awake level of `in`, which the runner takes from a first operating-point
 pass. Charge enters through a 100 fF test capacitor driven with 10 ns edges, and `out` drives 5 pF.
-The channel is simulated with junction areas on every device. The drawn core carries no estimated
-wire loads: both configurations simulate it from its extraction. The other blocks still carry
-their estimated loads until they are drawn.
+The channel is simulated with junction areas on every device. The drawn blocks carry no estimated
+wire loads inside them: every configuration simulates them from their extractions. The two loads
+between blocks in `analog/adapulse.spice` (50 fF on `cr` and on `sh_out`) stay until the channel's
+top level is drawn.

@@ -423,3 +423,54 @@ carried a tail of +4.1 mV at 16 us falling with about 28 us to +1.18 mV at 40 us
 bench's own +1 nA trace at ss_cold lay within 0.55 mV after `ready` in the same run.
 Fix: the charge enters at 60 us, 35 us after `ready`, and the trace runs to 68 us.
 
+
+## The guard ring's contacts fell off the grid
+The first substrate guard ring around a test row of the drawing primitives gave 164 KLayout
+errors (ct.1_b, contacts 0.175 um wide). Its corners were taken from the cell's bounding box, so
+the contacts centred between them sat on a 2.5 nm grid and each edge was rounded apart.
+Fix: the ring's corners are rounded to 10 nm, which keeps every contact centre on 5 nm.
+
+## Block configurations found no core
+The first runs of signoff/bias.toml, signoff/shaper.toml and signoff/buffer.toml stopped at
+"unknown subckt core", because the bench harness loaded only the blocks that were not drawn and
+left the core to the configuration's cells. signoff/corebias.toml then stopped in
+benches/run.py, which looked for the core's fcs nets in the cells alone.
+Fix: the harness loads every block's schematic (a listed cell's own netlist comes first and
+ngspice keeps it), and benches/run.py takes the schematic's fcs path where the cells hold no core.
+
+## LVS compared the shaper's resistor units and capacitor arrays
+The shaper's time-constant resistors were first drawn as chains of equal units against the
+schematic's single resistor for each segment. LVS merges series resistors and compares their
+summed length, and the "four" segment of XRCR read 170.4 um against 173.1 um. The feedback
+capacitors drawn as 16, 8 and 4 units of the 0.125 pF MIM compared by area against one large
+plate (963.48 against 990.36 um2 for XCF2).
+Fix: trim_res in analog/shaper.spice is written as the same twelve resistors that the drawing holds
+(eleven of lone and the fixed part's remainder), and XCF2 to XCF4 as the unit with m = 16, 8 and 4.
+The capacitors grow by 0.6 to 0.8 %, and the rounded segment lengths move by at most 0.23 %.
+
+## The buffer's zero resistor was below Magic's width
+XRZ of the buffer was l = 0.5 um. Magic counts 80 nm at each end of a res_high_po body as contact
+surround, so a 0.5 um body reads 0.34 um long and fails the 0.35 um minimum, and a body drawn
+longer fails LVS, which compares the length.
+Fix: XRZ is l = 0.51 um in the schematic and the drawing, about 11 ohm more on 1.15 kohm.
+
+## The extracted shaper more than doubled a bench's time
+With the shaper drawn, the function bench at tt took 227.5 s of CPU against 89.3 s with the
+shaper as a schematic (trim 109.5 s against 52.3 s), in side-by-side copies. The step counts were
+alike (26,233 against 26,206 time points), so each step cost more. Magic wrote 2,712 capacitors
+for the shaper, 2,574 of them couplings between its 139 nets, most of them small couplings of one
+track of the west bus to the lines that cross it, and 14 dummies with all four terminals on one net.
+Lumping the couplings under 1 fF to ground without merging them still took 188.2 s.
+Fix: layout/fingers.py drops the dummies whose four terminals share one net, which carry no
+current and no charge, and for every block but the core moves each coupling under 1 fF to ground
+at both its ends, one capacitor for each net to ground. The shaper keeps 461 capacitors, and the
+function bench at tt took 132.8 s with the charge gain at 52.69 against 52.59 mV/fC on the full
+extraction. The core keeps every coupling, because its own rows read them.
+
+## A bypass track beside the filtered lines moved the baseline
+In the first drawing of the core bias cell the wake-up excursion at ff_hot read 4.41 mV on the
+extracted cell against 1.75 mV on the schematic. Runs with chosen capacitors removed traced it to
+the byp_b track, which ran beside nb1 and nbc for about 190 um (8 fF to each), so the bypass edge
+at the end of BOOST kicked both lines after their filters had closed.
+Fix: the bypass and hold tracks are shielded by vss tracks on both sides. The excursion at ff_hot
+then read 3.66 mV.
