@@ -84,7 +84,7 @@ XMPFB9 qp9 iu_core vss vss sky130_fd_pr__nfet_01v8 w=216 l=1 nf=216 ad=62.64 as=
 * followers crossed near that zero. The load also slows the current mirror inside the main loop,
 * which at 0.1 nA and boost needs it small, so each node gets a fraction of a picofarad, with a
 * stronger boosted follower and a smaller XCFF in the core.
-XCY y vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF: more slows the mirror inside the boosted main loop at 0.1 nA and tt
+XCY y vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 0.17 pF, and the drawn cell adds 43 fF on y and its boost switches' nodes: more slows the mirror inside the boosted main loop at 0.1 nA
 XCYP yp vdd sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF: the boosted I0 makes XM3P ten times faster during boost, so 0.25 pF left the boosted push follower loop 46 deg at ff_hot
 
 * cascode gates

@@ -155,7 +155,7 @@ RES_REPLICA = [
 # Fold the filters at 150 um, which holds each 24 Mohm line to about 140 um of height
 RES_SEGMENT = 150.0
 
-MIMS = [("XCY", 10, "y", "vss"), ("XCYP", 15.8, "yp", "vdd")]
+MIMS = [("XCY", 9, "y", "vss"), ("XCYP", 15.8, "yp", "vdd")]
 
 # Groups of rows, from the bottom up
 # The PMOS replicas stand right above their resistors, the NMOS replicas right above theirs. The

@@ -474,3 +474,18 @@ the byp_b track, which ran beside nb1 and nbc for about 190 um (8 fF to each), s
 at the end of BOOST kicked both lines after their filters had closed.
 Fix: the bypass and hold tracks are shielded by vss tracks on both sides. The excursion at ff_hot
 then read 3.66 mV.
+
+## The boosted pull loop lost its margin on the drawn core bias cell
+With every block drawn, the stability bench's worst case, the pull half at 0.1 nA with boost on,
+read 50.9 deg at tt and 51.3 deg at ss_cold against the project's 52 deg (53.8 deg at tt with the
+core bias cell as a schematic). Runs with chosen capacitors of the extraction removed put the loss
+on the inner nodes of the Iadj sinks: with those nodes' capacitors removed the case read 53.7 deg
+at tt, with those on y or x removed 51.0 and 50.9 deg. While boosted, the switch XSNA9 hangs qn9
+(62 fF) and XSNB hangs qnb (39 fF) on y, mostly the lines from their rows across the west bus.
+Attempts, each with the stability bench at tt and ss_cold:
+1. The tracks of qn9, qnb, qf9 and qp9 placed next to the rows: qn9 fell to 16 fF and qnb to
+   10 fF, and the case read 52.4 deg at tt but 51.4 deg at ss_cold.
+2. With that, XCY at 9.5 um a side (0.19 pF): 52.7 and 51.8 deg.
+3. With that, XCY at 9 um a side (0.17 pF): 52.9 and 52.3 deg, the follower loop of the pull half
+   54.9 deg at tt.
+Fix: the third. XCY makes up for the 43 fF that the drawn cell adds on y and its switches' nodes.
