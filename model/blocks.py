@@ -230,7 +230,10 @@ def resolve(node, names):
 
 def replica_deck(header, netlist, sign, levels, tau_code):
     """Copies of the named devices and resistors, biased at the channel's operating point."""
-    lines = ["model: device runs for the model", f".include {header}", f".include {netlist}"]
+    # The shaper's schematic gives trim_res and ota where the cells hold the flat drawn shaper, whose
+    # own copy comes first and is the one ngspice keeps
+    lines = ["model: device runs for the model", f".include {header}", f".include {netlist}",
+             ".include analog/shaper.spice"]
     control = [".control"]
     vdd = levels["vdd"]
     bits = [(tau_code >> bit) & 1 for bit in range(3)]
