@@ -57,13 +57,16 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # Run sign-off on every configuration, all at once, then print each run's output and time
+# The channel's run is the longest, so the blocks' runs go at the lowest priority and take the
+# cores that it leaves idle, as in its planted-fault runs.
 signoff: deps rtl layout extract
 	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
+	  priority=19; [ $$name = adapulse ] && priority=0; \
 	  ( start=$$(date +%s); \
-	    signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    nice -n $$priority signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
 	    echo $$(( $$(date +%s) - start )) > build/logs/$$name.seconds ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
