@@ -218,7 +218,26 @@ pulses. Its results stand in doc/records.md.
 
 ## Layout
 
-The CSA core and the FCS reset are drawn (`layout/core.py`), 238.8 by 691.3 um. The other blocks
-are not drawn yet.
+Every block is drawn by a klayout.db script of its own in `layout/`, on the primitives of
+`layout/draw.py`: MOS rows with their contacts, dummies and one poly bar for each gate net, tap
+strips and rings, res_high_po meanders, MIM units and port labels. Each block stacks its sections in
+one column beside a bus of second-metal tracks, one for each net, and a substrate guard ring tied to
+vss surrounds it. Every port is labelled on its track. The sizes below are those of the build in the
+clean-clone CI run of commit 1a5a0c5, where every block passed DRC in KLayout and Magic and matched
+its schematic in LVS.
 
-![Layout of the core](layout_core.png)
+| Block | Script | Size (um) | Area (um2) | Matched devices |
+|---|---|---|---|---|
+| core | `layout/core.py` | 247.7 x 719.4 | 1.7822e+05 | input device of unit fingers with end dummies, Cf and C2 in one common-centroid MIM array, M1 and M2 (and M1' and M2') in common-centroid rows of eleven units |
+| corebias | `layout/corebias.py` | 273.4 x 955.7 | 2.6125e+05 | Iadj DAC and its unit diode in one common-centroid row, the copies of the 10 nA unit of the same finger, the bias input and cascode mirrors interdigitated with dummies, replicas drawn like the devices they copy |
+| shaper | `layout/shaper.py` | 212.5 x 1109.1 | 2.3566e+05 | each OTA's input pair and mirror interdigitated ABBA with dummies, every time-constant resistor a chain of equal units, the feedback capacitors 1, 16, 8 and 4 units of one 0.125 pF MIM |
+| buffer | `layout/buffer.py` | 108.8 x 226.2 | 24613 | input pair interdigitated with dummies, folding sources mirrored about their replica with alike resistors, pull-down and pull-up rows with their one-unit replicas in the middle |
+| bias | `layout/bias.py` | 131.3 x 61.9 | 8130.9 | the four 10 uA sinks in one common-centroid row, the three 100 nA sources interdigitated, dummies at every row end |
+
+The extraction (`make extract`) keeps capacitance only. The finger merge writes one device for each
+schematic device where Magic writes one for each finger, drops the dummies whose four terminals
+share one net, and outside the core moves each coupling under 1 fF to ground at both its ends.
+The two loads between blocks in `analog/adapulse.spice` (50 fF on `cr` and on `sh_out`) stand in
+for the channel's top level, which is not drawn.
+
+![The five drawn blocks side by side: core, core bias cell, shaper, buffer and bias](layout_blocks.png)
