@@ -489,3 +489,20 @@ Attempts, each with the stability bench at tt and ss_cold:
 3. With that, XCY at 9 um a side (0.17 pF): 52.9 and 52.3 deg, the follower loop of the pull half
    54.9 deg at tt.
 Fix: the third. XCY makes up for the 43 fF that the drawn cell adds on y and its switches' nodes.
+
+## The model found no trim_res once the shaper was drawn
+The clean-clone CI run of commit 1a5a0c5 ended SIGNOFF FAIL on signoff/adapulse.toml: model_enc
+gave no value at any corner, because the model's device runs copy the shaper's trim resistors as
+trim_res instances, and the cells held only the flat drawn shaper.
+Fix: the device runs load the shaper's schematic after the cells, for trim_res and ota. ngspice
+keeps the cells' own shaper.
+
+## CI over 30 minutes with every block drawn
+The same run took 1940 s on 8 cores. signoff/adapulse.toml took 1906 s, of which 1629 s for its rows
+and 276 s for its planted faults, while the five block configurations ran beside it at the same
+priority and took 297 to 486 s. The machine stayed loaded near eight runnable jobs throughout, so
+the blocks' runs took their cores from the channel's, and during the faults phase only four
+cores were busy.
+Fix: the blocks' runs go at the lowest priority and take the cores that the channel's run leaves
+idle, and each planted fault rebuilds only its own block. The clean-clone CI run of commit 0bb1794
+took 1652 s, with 1617 s for signoff/adapulse.toml.
