@@ -146,31 +146,26 @@ def operating_levels(folder, name, preamble, body, controls, settings):
     return levels
 
 
-def fcs_prefix(netlist):
-    """ngspice's prefix for a net inside the core's fcs instance, on the schematic or the flat extracted core.
-
-    A configuration that does not list the core takes its schematic from the harness.
-    """
+def inner_prefix(netlist, cell, instance, subckt):
+    """ngspice's prefix for a net or device inside instance of cell, on the schematic or the flat
+    extracted cell. A configuration that does not list the cell takes its schematic from the harness."""
     text = Path(netlist).read_text(errors="replace")
-    if re.search(r"^\.subckt\s+fcs\s", text, re.MULTILINE | re.IGNORECASE):
-        return "xbench.xchannel.xcore.xfcs."
-    if re.search(r"\bxfcs_\w", text, re.IGNORECASE):
-        return "xbench.xchannel.xcore.xfcs_"
-    if not re.search(r"^\.subckt\s+core\s", text, re.MULTILINE | re.IGNORECASE):
-        return "xbench.xchannel.xcore.xfcs."
-    raise BenchError(f"{netlist}: a core with neither an fcs subckt nor flat xfcs_ nets")
+    schematic = f"xbench.xchannel.x{cell}.{instance}."
+    if re.search(rf"^\.subckt\s+{subckt}\s", text, re.MULTILINE | re.IGNORECASE):
+        return schematic
+    if re.search(rf"\b{instance}_\w", text, re.IGNORECASE):
+        return f"xbench.xchannel.x{cell}.{instance}_"
+    if not re.search(rf"^\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE):
+        return schematic
+    raise BenchError(f"{netlist}: a {cell} with neither a {subckt} subckt nor flat {instance}_ names")
+
+
+def fcs_prefix(netlist):
+    return inner_prefix(netlist, "core", "xfcs", "fcs")
 
 
 def corebias_prefix(netlist):
-    """ngspice's prefix for a net or device inside the core bias cell's csa_bias instance, on the
-    schematic or the flat extracted cell."""
-    text = Path(netlist).read_text(errors="replace")
-    drawn = re.search(r"^\.subckt\s+corebias\s", text, re.MULTILINE | re.IGNORECASE)
-    if not drawn or re.search(r"^\.subckt\s+csa_bias\s", text, re.MULTILINE | re.IGNORECASE):
-        return "xbench.xchannel.xcorebias.xcsab."
-    if re.search(r"\bxcsab_\w", text, re.IGNORECASE):
-        return "xbench.xchannel.xcorebias.xcsab_"
-    raise BenchError(f"{netlist}: a core bias cell with neither a csa_bias subckt nor flat xcsab_ names")
+    return inner_prefix(netlist, "corebias", "xcsab", "csa_bias")
 
 
 def with_sequencer(body, folder, vvp):

@@ -332,12 +332,7 @@ print(f"transistor groups up to y = {y:.1f} um")
 span, full = d.tracks(track_x, TRACK_WIDE, list(TRACK_WIDE) + shields)
 
 # Tie the shields to vss above and below the tracks
-for bar_y in (full[0] - 0.6, full[1] + 0.4):
-    d.rect("met1", track_x[shields[-1]] - 0.2, bar_y - 0.2, track_x["vss"] + 0.2, bar_y + 0.2)
-    for net in shields + ["vss"]:
-        low, high = span[net]
-        d.rect("met2", track_x[net] - 0.16, min(low, bar_y - 0.2), track_x[net] + 0.16, max(high, bar_y + 0.2))
-        d.via1(track_x[net], bar_y)
+d.tie_shields(track_x, span, full, shields)
 
 # Port labels at the top of their tracks, stubs for the unused ports west of the bus
 for net in PORTS:

@@ -443,6 +443,16 @@ class Drawing:
                 self.via2(tx, y_line)
         return span, whole
 
+    def tie_shields(self, track_x, span, full, shields, ground="vss"):
+        """Join the shield tracks to the ground track by first-metal bars above and below the bus."""
+        for bar_y in (full[0] - 0.6, full[1] + 0.4):
+            self.rect("met1", track_x[shields[-1]] - 0.2, bar_y - 0.2, track_x[ground] + 0.2, bar_y + 0.2)
+            for net in shields + [ground]:
+                low, high = span[net]
+                self.rect("met2", track_x[net] - 0.16, min(low, bar_y - 0.2), track_x[net] + 0.16,
+                          max(high, bar_y + 0.2))
+                self.via1(track_x[net], bar_y)
+
     def guard(self, x_tie, tie="vss", margin=2.0):
         """Substrate guard ring around everything drawn so far, tied at the top and bottom to the
         track of tie at x_tie. Returns the ring's box."""

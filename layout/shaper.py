@@ -296,12 +296,7 @@ print(f"{len(order)} tracks")
 span, full = d.tracks(track_x, TRACK_WIDE, list(TRACK_WIDE) + shields)
 
 # Tie the shields to vss above and below the tracks
-for bar_y in (full[0] - 0.6, full[1] + 0.4):
-    d.rect("met1", track_x[shields[-1]] - 0.2, bar_y - 0.2, track_x["vss"] + 0.2, bar_y + 0.2)
-    for name in shields + ["vss"]:
-        low, high = span[name]
-        d.rect("met2", track_x[name] - 0.16, min(low, bar_y - 0.2), track_x[name] + 0.16, max(high, bar_y + 0.2))
-        d.via1(track_x[name], bar_y)
+d.tie_shields(track_x, span, full, shields)
 
 # Port labels at the top of their tracks
 for name in PORTS:
