@@ -5,7 +5,7 @@ SKY130. You connect one detector pixel to `in`, and the channel returns a positi
 pulse at `out` whose height is proportional to the charge of one gamma interaction, 1000 to
 20000 electrons, with about 50 mV/fC. The pulse peaks 1.5 us after the charge arrives. The channel
 carries up to 1 nA of detector leakage of either sign, sleeps between acquisition frames at under
-1 uA, and wakes on demand in about 20 us.
+1 uA, and wakes on demand in about 23 us.
 
 ## Block diagram
 
@@ -100,7 +100,7 @@ Two codes are trimmed once in production and then held.
 | Code | Sets | How to trim |
 |---|---|---|
 | tau[2:0] | the shaper's time constants | at 27 C, with +1 nA and comdir low, inject 10000 e and bisect for a 1.5 us peak |
-| iadj[3:0] | the CSA output level and the reset's decay time tau_f | at the operating temperature and for each leakage sign, with `test_en` high, bisect for the level at `test_out` nearest half the supply (40 mV under it for +1 nA), then step the code down while the decay at `test_out` gives tau_f short of 20 us |
+| iadj[3:0] | the CSA output level and the reset's decay time tau_f | at the operating temperature and for each leakage sign, with `test_en` high, bisect for the level at `test_out` nearest half the supply (40 mV under it for +1 nA), then step the code down while tau_f is short of 20 us, where tau_f = 16 us / ln(h3/h19) and h3 and h19 are the heights of `test_out` above its level just before a 20000 e charge, 3 us and 19 us after it |
 
 Set `test_en` low once the codes are set. When no Iadj code reaches a tau_f of 20 us, the trim
 keeps the code of the longest tau_f and counts the search as failed, so a failed search marks the
