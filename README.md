@@ -138,11 +138,11 @@ operating temperature for each leakage sign, with the detector's leakage at +1 n
 and -1 nA (comdir high): it is bisected for the CSA output level nearest half the supply on the push
 half and 40 mV under it on the pull half, which falls with the code on the pull half and rises with it on the push half, and is then stepped down
 while the reset's decay time tau_f, read as the datasheet's Trims table states, is short of 20 us.
-The Iadj search reads the CSA output through
-the test pin `test_out` with `test_en` high, as a tester would, with 22 pF of pad and probe on the
-pin, and sets `test_en` low when it is done. A search that finds no code goes on at the code of the
-longest tau_f and counts in the figure trim_failures, which the project rows trim (every corner)
-and trim_mismatch (ten mismatch samples) hold at 0.
+The Iadj search reads the CSA output through the test pin `test_out` with `test_en` high, as a
+tester would, with 22 pF of pad and probe on the pin, and sets `test_en` low when it is done. A
+search that finds no code goes on at the code of the longest tau_f and counts in the figure
+trim_failures, which the project rows trim (every corner) and trim_mismatch (ten mismatch samples)
+hold at 0.
 
 ## Quick start
 
